@@ -1,0 +1,29 @@
+# sdm: make targets. The two that set up a fresh machine's first runs:
+#   make dc     the main job: the whole modulator on transistors at tt, DC input +0.25 FS;
+#               prints the triangular-weighted 256-sample mean (mean_fs) and its error (err_fs)
+#   make test   the project's own tests (pytest)
+# Longer runs, each one bench at one corner or a short list of them:
+#   make model      the ideal loop: SQNR, swings, capacitor ratios (model/ideal_loop.py)
+#   make review     the design-review runs of doc/review.md, tables in doc/results/
+#   make signoff    the whole sign-off, as CI runs it (minutes; start it in the background)
+CONFIG := signoff/sdm.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: dc test model review signoff
+
+dc:
+	$(SIM) dc --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+model:
+	python3 -m model.ideal_loop
+
+review:
+	mkdir -p doc/results
+	python3 -m model.ideal_loop > doc/results/ideal_loop.txt
+	tools/review_runs.sh > doc/results/review_runs.txt
+
+signoff:
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done

@@ -1,0 +1,40 @@
+* Shared environment of the whole-modulator benches (architecture section 5), .included by them.
+* Supplies through 1 ohm; the input through 1 kohm per side at 0.3 V common mode, {vin} in full
+* scale (U = vin * 0.5 V differential); REFP, REFN, VCM through 100 ohm; CLK (2 MHz, first rising
+* edge ~100 ns) from a kit inverter with its own edges; RST_N released at 150 ns through a kit buffer;
+* DOUT and DCLK each loaded by a kit buffer, as the decimator's inputs would load them.
+* The node vinfs holds {vin} for the dc bench's reading (model/bitstream_mean.py).
+* The modulator's cells and levels.
+.include cells/ota1.spice
+.include cells/ota2.spice
+.include cells/sc1.spice
+.include cells/sc2.spice
+.include cells/comparator.spice
+.include cells/clkgen.spice
+.include cells/dacdrv.spice
+.include cells/bias.spice
+.include top/int1.spice
+.include top/int2.spice
+.include top/sdm.spice
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s vdda 1
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s vddd 1
+Vinp inp_s 0 {0.3 + 0.25 * vin}
+Rinp inp_s inp 1k
+Vinn inn_s 0 {0.3 - 0.25 * vin}
+Rinn inn_s inn 1k
+Vvin vinfs 0 {vin}
+Vrefp refp_s 0 0.55
+Rrefp refp_s refp 100
+Vrefn refn_s 0 0.05
+Rrefn refn_s refn 100
+Vvcm vcm_s 0 0.3
+Rvcm vcm_s vcm 100
+Vclk clk_s 0 pulse({vddd} 0 100n 0.3n 0.3n 249.7n 500n)
+xclkdrv clk clk_s vddd 0 sg13g2_inv_4
+Vrst rst_s 0 pwl(0 0 150n 0 150.3n {vddd})
+xrstdrv rst_n rst_s vddd 0 sg13g2_buf_2
+xdut vdda vddd 0 inp inn refp refn vcm clk rst_n dout dclk sdm
+xdoutld dout_ld dout vddd 0 sg13g2_buf_1
+xdclkld dclk_ld dclk vddd 0 sg13g2_buf_1

@@ -1,0 +1,78 @@
+"""SNDR of a long record by a Hann-windowed FFT, in a band from DC.
+
+The record is one real sequence at the sampling rate fs. Its spectrum is taken with a Hann window
+(periodic form, so a tone on an exact bin leaks into its two neighbours each side and no further).
+The signal is the strongest bin in the band (bins below FIRST_BIN are DC and its window leakage)
+together with HALF_WIDTH bins each side; noise and distortion is every other bin from FIRST_BIN to
+the band edge. SNDR = 10 log10(signal power / noise-and-distortion power).
+"""
+import numpy as np
+
+FIRST_BIN = 3      # bins 0..2 hold DC and its Hann leakage
+HALF_WIDTH = 2     # the Hann main lobe: a tone on bin k spreads over k-2..k+2
+
+
+class RecordError(ValueError):
+    """A record that can't be measured: missing, too short, not numbers, or not finite."""
+
+
+def as_record(values, least=1024):
+    """The record as a float array, or a RecordError that says what is wrong with it."""
+    if values is None:
+        raise RecordError("no record was given")
+    try:
+        record = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"the record is not a sequence of numbers: {error}") from None
+    if record.ndim != 1:
+        raise RecordError(f"the record must be one sequence, not an array of shape {record.shape}")
+    if record.size < least:
+        raise RecordError(f"the record has {record.size} samples; at least {least} are needed")
+    if not np.all(np.isfinite(record)):
+        raise RecordError(f"the record holds {int(np.sum(~np.isfinite(record)))} values that are not finite")
+    return record
+
+
+def hann(n):
+    """Periodic Hann window of n points: 0.5 - 0.5 cos(2 pi i / n)."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
+
+
+def band_bins(n, fs, band):
+    """The last bin inside the band [0, band] for an n-point FFT at rate fs."""
+    if not (fs > 0 and 0 < band <= fs / 2):
+        raise RecordError(f"the band must lie in (0, fs/2]: band {band}, fs {fs}")
+    last = int(np.floor(band / (fs / n) + 1e-9))
+    if last < FIRST_BIN + 2 * HALF_WIDTH + 1:
+        raise RecordError(f"the band holds only {last} bins of {fs / n:g} Hz: the record is too short for it")
+    return last
+
+
+def power_spectrum(record):
+    """One-sided power per bin of the Hann-windowed record."""
+    return np.abs(np.fft.rfft(record * hann(record.size))) ** 2
+
+
+def sndr_db(values, fs, band, signal_bin=None):
+    """SNDR in dB of a record in [0, band]. With signal_bin, the tone must be the strongest bin there."""
+    record = as_record(values)
+    power = power_spectrum(record)
+    last = band_bins(record.size, fs, band)
+    inband = power[FIRST_BIN:last + 1]
+    found = FIRST_BIN + int(np.argmax(inband))
+    if signal_bin is not None and found != signal_bin:
+        raise RecordError(f"the strongest in-band bin is {found}, not the signal's bin {signal_bin}")
+    low, high = max(FIRST_BIN, found - HALF_WIDTH), min(last, found + HALF_WIDTH)
+    signal = power[low:high + 1].sum()
+    noise = power[FIRST_BIN:low].sum() + power[high + 1:last + 1].sum()
+    if signal <= 0:
+        raise RecordError("the record has no signal in the band")
+    if noise <= 0:
+        raise RecordError("the record has no noise in the band: SNDR is unbounded")
+    return float(10 * np.log10(signal / noise))
+
+
+def coherent_bin(n, fs, frequency):
+    """The odd bin nearest to a frequency, so that the tone is coherent with an n-point record."""
+    k = int(round(frequency / (fs / n)))
+    return k if k % 2 else k + 1

@@ -1,0 +1,101 @@
+# Design failures met on the way (cause, fix)
+
+Each entry: what failed, its cause, the fix or the attempt, and the run that showed it.
+
+## Loop (model/ideal_loop.py)
+
+- **X1 swing over 0.4 V at -2 dBFS with a1 = b1 = 0.25.** Run: the first ideal-loop script, 2^16
+  samples: X1 peaked at 0.424 V differential. Cause: X1's mean is 2.5 b1 U = 0.25 V at -2 dBFS and
+  the bilinear DAC adds up to b1 Vref = 0.125 V of ripple on top; the plan counted the mean alone.
+  Fix: a1 = b1 = 0.2 (Cf1 = 5 C1 = 25 pF); with a2 = k/b1 the loop is the same and only X1 scales:
+  0.341 V at -2 dBFS (`make model`).
+- **SQNR at -6 dBFS below the 82 dB acceptance: attempt 1 of 3.** Poles at z = 0 (D = 1 at
+  quantizer gain 1/k), a1 = b1 = 0.25 and 0.2, k = 1 and 0.1: 79.6 dB (2^16, Hann, coherent tone
+  near 5 kHz); the same loop reads 79.4 to 80.3 dB over tones of 37, 61, 97 and 151 bins. Cause: the
+  82.9 dB of the plan is the linear model with a quantizer gain of 1; a single-bit quantizer's
+  effective gain in this loop is below that, and in-band noise rises as its inverse square.
+- **SQNR attempt 2 of 3: other pole placements.** A grid over c1 (1 to 3) and c2 (-0.5 to 1.5) at
+  a2 b1/2 = 1/2 (scale-free form), 2^15 samples, one tone: the best point (c1 = 1.75, c2 = 0.25)
+  read 81.5 dB once but 80.6 dB averaged over four tones, and 68 dB at -2 dBFS (near overload);
+  D = 1 read 79.5 dB averaged and 76.7 dB at -2 dBFS. Kept D = 1: the same in-band noise within
+  the estimate's spread, and far more margin at -2 dBFS.
+- **SQNR attempt 3 of 3: scaling.** a1 = b1 (0.25 or 0.2) and k (1 to 0.1) change X1 and X2 alone:
+  the bitstream is identical to rounding (the decision is a sign), so no scaling moves SQNR. With
+  no more order or quantizer levels (both fixed by the specification), the 82 dB acceptance of the
+  issue is out of reach for this loop; it stays a listed miss (tests/test_ideal_loop.py) and in
+  signoff/pending. The locked sndr row (76 dB, model) keeps ~3.6 dB for thermal noise and the
+  rest; the 80 dB stretch row is out of reach with it.
+
+## sc1, sc2 (switched-capacitor networks; benches switches, noise1)
+
+- **Duplicate instance names.** Cause: the input branch's summing-node switch and the DAC's plate-a
+  summing-node switch were both named `XMVGAP` (and likewise in sc2); ngspice stopped with
+  "device already exists". Fix: DAC and wb switches renamed `XMD*`/`XND*`/`XPD*`; every cell is
+  checked for repeated instance names after editing.
+- **Minimum-length switches at mid-rail (design-review R3).** Cause: at slow/1.14 V/-40 C an NMOS
+  of L = 0.13 um at 0.55 V gives ~17 kohm*um and a 0.13 um PMOS ~425 kohm*um; a minimum-length TG
+  at REFP or X1 would have been ~10x over the 1.5 kohm target. Fix: NMOS halves at L = 0.35 um
+  (lower threshold in this kit: ~5.5 kohm*um at 0.55 V), PMOS halves at 0.13 um for the X1 range
+  above 0.6 V; sized by `switches` at slow.
+- **Summing-node common mode from a failed operating point (scratch check).** Cause: with all
+  switches off at t = 0 the summing nodes touch only capacitors; the DC operating point failed
+  (gmin and source stepping) and the transient op left VGP/VGN near 0.5-0.58 V, where the
+  0.13 um NMOS summing-node switches barely conduct at slow: the a1 transfer came out at 60%.
+  Fix: initial conditions VGP = VGN = 0.3 V (and OUTP/OUTN = VOCM) in whole-integrator runs; the
+  network itself pulls the summing-node CM towards (REFP+REFN)/2 = VCM only slowly.
+- **.save suppressed .noise.** Cause: with `.save` of a few nodes ngspice stored no noise data
+  ("no data saved for Noise analysis"). Fix: noise1 has no `.save` (the deck is small).
+
+## ota1, ota2, bias (cells/ota1.spice, ota2.spice, bias.spice; benches ota_ac, ota1_offset, startup)
+
+- **bias: reference current 2x too high.** Run: build/dev op check, tt: 21.5 uA with 2 x 200 um of
+  rsil (w = 0.5 um). Cause: MN2 (K = 4) works in moderate inversion, so dVgs was 124 mV, not the
+  ~50 mV of weak inversion. Fix: 2 x 350 um: 9.8 uA at tt (startup bench), 9.2 uA slow/-40 C,
+  9.8 uA slow/125 C, 16 uA fast (op check, before the last VCASN/VCASP trims).
+- **ota1 first cut: A0 = 43 dB at tt (ota_ac).** Cause: NMOS bottom sources (W/L = 10, 100 uA) and
+  PMOS top sources (W/L = 20, 50 uA) in triode: Vdsat 0.21-0.23 V against 0.18-0.19 V of Vds.
+  Fix: W/L = 40 on both (Vdsat 0.15-0.18 V), VCASN/VCASP moved for ~0.2-0.25 V across them.
+- **ota1: A0 = 59 dB at tt with every device saturated.** Cause: the kit's NMOS has a low Early
+  voltage: gm/gds 20 (L = 0.5 um) to 34 (L = 4 um) at Vds = 0.3 V, tt (device sweep), so the NMOS
+  side of the folded cascode held Rout to ~2 Mohm. Fix: gain-boosted NMOS cascodes (one PMOS-input
+  boost amplifier a side holding the folding node at the replica's NB2), PMOS mirrors and NMOS
+  bottoms at L = 2 um.
+- **Boost amplifier input pair in triode** (Vsd 0.125 V, Vdsat 0.156 V). Cause: with its pair in
+  moderate inversion, Vsg(aux) ~ Vgs(NMOS cascode), which leaves it no Vsd. Fix: aux pair
+  W/L = 0.5 (Vsg ~0.69 V at tt).
+- **A0 below the 70 dB target at slow/125 C: attempt 1.** ota_ac: ota1 69.1 dB tt, 70.6 dB slow,
+  65.6 dB slow/125 C, 63.9 dB fast; ota2 68.6 / 70.4 / 64.2 / 62.5 dB. Cause: the strong-inversion
+  boost pair gives only ~12x of boost, and the PMOS side stops at ~9 Mohm. Open: a stronger boost
+  amplifier (folded or cascoded load) or boosted PMOS cascodes, within the 250 uA budget.
+- **ota_ac: CMFB DC path too weak.** A 1 Gohm path to the CMFB steady state left CMFB 55 mV off
+  (leakage of the off CMFB switches). Fix: 10 Mohm (its pole stays below 20 kHz).
+
+## clkgen, dacdrv, comparator (cells/clkgen.spice, dacdrv.spice, comparator.spice; benches comparator, timing)
+
+- **Comparator stuck at its first decision (hysteresis).** Run: first `timing` at tt, +-1 mV per
+  side: Q never moved, outp fell at every STROBE whatever the sign. Cause: a NAND SR latch sat
+  directly on the StrongARM outputs; the NAND input whose NMOS stack conducts (set by the latch's
+  state) loads its output more, so the side that lost last time is slower again: several mV of
+  state-dependent offset. Fix: an inv_1 on each output (same load whatever the latch holds) and a
+  NOR SR latch after them; `comparator` then gives q_ok = 1 at tt, slow and fast.
+- **A failed meas voids the run.** Cause: with the input changing sign every sample, phase 1 always
+  gets one bit and phase 2 the other, so two of DP1/DN1/DP2/DN2 never rise and their `meas` failed;
+  signoff voids a run on a failed meas that later lines use. Fix: crossings found from the saved
+  vectors (first crossing after a time, 1 s when none), no meas except averages.
+- **Operating point failed at slow (comparator bench).** Gmin and source stepping failed with the
+  cross-coupled latches and the clock loop. Fix: supplies ramp from 0 in 20 ns and `tran ... uic`;
+  the latches settle from the ramp and the flip-flop is cleared by RST_N (low until 100 ns).
+- **Non-overlap gap 3.07 ns at tt.** Two long-L gap stages per phase left no margin to the >= 3 ns
+  at fast. Fix: four stages: 4.07 ns tt, 4.37 fast, 4.22 slow, 6.02 slow/125 C (`timing`).
+- **DCLK after the next phase's start.** Eight kit delay cells put DCLK 3.3 ns after the phase fall
+  (tt), Q after the next phase rose, so the R11 gate held the DAC lines ~1 ns into the phase.
+  Cause: delay sized before the comparator was measured (1 mV decision 1.0 ns at slow). Fix: four
+  cells: DCLK 1.9 ns (tt), 2.3 ns (slow), 1.8 ns (fast) after the fall, inside the gap.
+- **DAC lines fall after their phase (unmet, strictly).** Kit NAND + inverter decode: lines fell
+  up to 0.85 ns after PHx (tt). Custom high-threshold first gates (wide PMOS on PHx, weak series
+  NMOS) and stronger drivers: 0.21 ns (tt), 0.30 (slow), 0.14 (fast), 0.29 (slow/125 C) after PHx
+  at VDDD/2, still inside the >= 4 ns gap (no overlap with the other phase). Cause: PHx's own edge
+  through 1.5 pF, plus one gate. Not yet fixed: needs a faster PHx edge from clkgen or an early
+  copy of the phase at dacdrv's port.
+- **Slow bench runs.** `tran 20p 2.1u` took 6 min 45 s; with `tran 0.1n` (edges still resolved by
+  the truncation-error control) the same bench takes ~2.3 min.
