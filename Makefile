@@ -23,7 +23,7 @@ model:
 review:
 	mkdir -p doc/results
 	python3 -m model.ideal_loop > doc/results/ideal_loop.txt
-	tools/review_runs.sh > doc/results/review_runs.txt
+	tools/review_runs.sh > doc/results/review_runs.md
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done

@@ -8,25 +8,26 @@
 *   Tv = -v(y)/v(x),  Ti = i_y/i_x  (i_x, i_y: currents out of the junction into each side),
 *   T  = (Tv Ti - 1) / (Tv + Ti + 2),  PM = 180 + phase(T) at |T| = 1.
 * Differential: +-0.5 on the two sides, differences taken P minus N. Common mode: one break.
-* DC: in a held phase the summing nodes and CMFB touch only capacitors, so 1 Gohm bench paths set
+* DC: in a held phase the summing nodes and CMFB touch only capacitors, so 10 Mohm bench paths set
 * the operating point (review R7): each output to its summing node and the summing node to ground
 * (inputs at half the output common mode, ~0.3 V); both outputs and a bench source vfix to cmfb, with
-* vfix found from a first operating point so that the output common mode sits at VOCM. Above a few
-* Hz these paths are open. The phase held is set by the parameter ph (1: phase 1, 0: phase 2).
+* vfix found from two operating points so that the output common mode sits at VOCM (10 Mohm rather
+* than 1 Gohm: the off switches' leakage at 125 C would move the nodes through 1 Gohm). Above a few
+* kHz these paths are open against the summing nodes' ~30 pF and CMFB's ~1 pF. The phase held is set by the parameter ph (1: phase 1, 0: phase 2).
 Vzp ginn vgp dc 0 ac {vdm}
 Vzn ginp vgn dc 0 ac {-vdm}
 Izp 0 vgp dc 0 ac {idm}
 Izn 0 vgn dc 0 ac {-idm}
 Vzc cmctl cmfb dc 0 ac {vcmi}
 Izc 0 cmfb dc 0 ac {icmi}
-Rdcp outp vgp 1G
-Rdcpg vgp 0 1G
-Rdcn outn vgn 1G
-Rdcng vgn 0 1G
-Rcmp outp cmfb 1G
-Rcmn outn cmfb 1G
+Rdcp outp vgp 10Meg
+Rdcpg vgp 0 10Meg
+Rdcn outn vgn 10Meg
+Rdcng vgn 0 10Meg
+Rcmp outp cmfb 10Meg
+Rcmn outn cmfb 10Meg
 Vfix vfix 0 {vfix}
-Rcmf vfix cmfb 1G
+Rcmf vfix cmfb 10Meg
 .control
 set num_threads=1
 let phase = 1
@@ -40,6 +41,11 @@ while phase >= 0
   reset
   op
   let vfx = 3 * v(cmfb) - 2 * v(vocm)
+  set vfixv = $&vfx
+  alterparam vfix = $&vfx
+  reset
+  op
+  let vfx = $vfixv + 2 * ((v(outp) + v(outn)) / 2 - v(vocm))
   alterparam vfix = $&vfx
   reset
   op

@@ -1,5 +1,8 @@
 * Shared environment of the whole-modulator benches (architecture section 5), .included by them.
-* Supplies through 1 ohm; the input through 1 kohm per side at 0.3 V common mode, {vin} in full
+* Supplies ramp from 0 in 50 ns and reach the modulator through 1 ohm, with 1 nF of board
+* decoupling at each pin; the benches run `tran ... uic` from that ramp, so every latch starts
+* from the supply and the flip-flop from RST_N (an operating point would leave latches
+* metastable). Then the input through 1 kohm per side at 0.3 V common mode, {vin} in full
 * scale (U = vin * 0.5 V differential); REFP, REFN, VCM through 100 ohm; CLK (2 MHz, first rising
 * edge ~100 ns) from a kit inverter with its own edges; RST_N released at 150 ns through a kit buffer;
 * DOUT and DCLK each loaded by a kit buffer, as the decimator's inputs would load them.
@@ -16,10 +19,12 @@
 .include top/int1.spice
 .include top/int2.spice
 .include top/sdm.spice
-Vdda vdda_s 0 {vdd}
+Vdda vdda_s 0 pwl(0 0 50n {vdd})
 Rdda vdda_s vdda 1
-Vddd vddd_s 0 {vddd}
+Cdda vdda 0 1n
+Vddd vddd_s 0 pwl(0 0 50n {vddd})
 Rddd vddd_s vddd 1
+Cddd vddd 0 1n
 Vinp inp_s 0 {0.3 + 0.25 * vin}
 Rinp inp_s inp 1k
 Vinn inn_s 0 {0.3 - 0.25 * vin}

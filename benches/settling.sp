@@ -1,13 +1,17 @@
 sdm settling bench: first integrator, full-scale steps, error against a 10x longer phase
 * Row settling (slow corner at -40 C and 125 C), figure settling.err_pct.
 * int1 with the real clkgen, dacdrv and bias, loaded by the whole second integrator (int2), runs a
-* fixed pattern: the input at +FS for two phases and -FS for two (U = +-0.5 V), the DAC bit
+* fixed pattern: the input at +FS for two phases and -FS for two (U = +-0.5 V; its edges 20 ns
+* after the clock edges, away from the sampling instants), the DAC bit
 * (dacdrv's Q, from a bench source through a kit buffer, a few ns after each clock edge) at
-* 1, 0, 0, 1 for phases 0..3. X1 then steps +0.1, +0.2, -0.1, -0.2 V per phase: the largest step it
-* takes in operation (a1 FS + b1 Vref = 0.2 V), here called the full-scale step. The same circuit
-* runs twice: with the 2 MHz clock, and with a clock 10x slower (alterparam: one circuit, one
-* mismatch sample). X1 is read 1 ns before each clock edge that ends a phase, for 12 phases after
-* 8 of run-in. err_pct = 100 * max |X1(fast run) - X1(slow run)| / 0.2 V, a magnitude.
+* 1, 0, 0, 1 for phases 0..3. X1 then steps by about 0.17 and 0.2 V in turn, up and down: the
+* largest steps it takes in operation (a1 FS + b1 Vref = 0.2 V), here the full-scale step. The same
+* circuit runs twice: with the 2 MHz clock, and with a clock 10x slower (alterparam: one circuit,
+* one mismatch sample), each from a 50 ns supply ramp (`uic`, as the whole-modulator benches). X1 is
+* read 1 ns before each clock edge that ends a phase, for 13 phase ends after 16 phases of run-in.
+* Each phase's step (X1 at its end less X1 at the previous end) is compared between the two runs,
+* so that the integrator's state offset from power-up (which the two runs do not share) cancels:
+* err_pct = 100 * max over 12 phases |step(fast run) - step(slow run)| / 0.2 V, a magnitude.
 .param vdd=1.2 vddd=1.2 tclk=500n
 .include cells/ota1.spice
 .include cells/ota2.spice
@@ -18,13 +22,15 @@ sdm settling bench: first integrator, full-scale steps, error against a 10x long
 .include cells/bias.spice
 .include top/int1.spice
 .include top/int2.spice
-Vdda vdda_s 0 {vdd}
+Vdda vdda_s 0 pwl(0 0 50n {vdd})
 Rdda vdda_s vdda 1
-Vddd vddd_s 0 {vddd}
+Cdda vdda 0 1n
+Vddd vddd_s 0 pwl(0 0 50n {vddd})
 Rddd vddd_s vddd 1
-Vinp inp_s 0 pulse(0.55 0.05 {100n + tclk} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
+Cddd vddd 0 1n
+Vinp inp_s 0 pulse(0.55 0.05 {120n + tclk} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
 Rinp inp_s inp 1k
-Vinn inn_s 0 pulse(0.05 0.55 {100n + tclk} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
+Vinn inn_s 0 pulse(0.05 0.55 {120n + tclk} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
 Rinn inn_s inn 1k
 Vrefp refp_s 0 0.55
 Rrefp refp_s refp 100
@@ -45,16 +51,15 @@ xi2 vdda 0 x1p x1n refp refn vcm x2p x2n ibp2 vcasn vcasp vocm
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b int2
 * the strobe's load: a kit inverter in place of the comparator's clock input
 xstrld strobe_ld strobe vddd 0 sg13g2_inv_1
-.include benches/int_ic.spice
 .save v(x1p) v(x1n)
 .control
 set num_threads=1
-tran 1n 5.3u
+tran 1n 7.5u uic
 let xd = v(x1p) - v(x1n)
-let xa = vector(12)
+let xa = vector(13)
 let k = 0
-while k < 12
-  let tt = 100n + (k + 9) * 250n - 1n
+while k < 13
+  let tt = 100n + (k + 17) * 250n - 1n
   meas tran xv find xd at=$&tt
   let xa[k] = xv
   let k = k + 1
@@ -62,14 +67,20 @@ end
 let fastx = xa
 alterparam tclk=5u
 reset
-tran 10n 50.3u
+tran 10n 72.8u uic
 let xd = v(x1p) - v(x1n)
-let emax = 0
+let xb = vector(13)
 let k = 0
-while k < 12
-  let tt = 100n + (k + 9) * 2.5u - 1n
+while k < 13
+  let tt = 100n + (k + 17) * 2.5u - 1n
   meas tran xv find xd at=$&tt
-  let e = abs(xv - tran1.fastx[k])
+  let xb[k] = xv
+  let k = k + 1
+end
+let emax = 0
+let k = 1
+while k < 13
+  let e = abs((tran1.fastx[k] - tran1.fastx[k - 1]) - (xb[k] - xb[k - 1]))
   if e > emax
     let emax = e
   end

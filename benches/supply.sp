@@ -4,9 +4,8 @@ sdm supply bench: analog supply current of the whole modulator while converting
 * current (clocks, drivers, flip-flop; not in the row) is printed too.
 .param vdd=1.2 vddd=1.2 vin=0.25
 .include benches/sdm_env.spice
-.include benches/sdm_ic.spice
 .save i(vdda) i(vddd) v(dout)
-.tran 2n 15.1u
+.tran 2n 15.1u uic
 .control
 set num_threads=1
 run

@@ -8,6 +8,8 @@ the band edge. SNDR = 10 log10(signal power / noise-and-distortion power).
 """
 import numpy as np
 
+from model.records import numbers
+
 FIRST_BIN = 3      # bins 0..2 hold DC and its Hann leakage
 HALF_WIDTH = 2     # the Hann main lobe: a tone on bin k spreads over k-2..k+2
 
@@ -18,18 +20,9 @@ class RecordError(ValueError):
 
 def as_record(values, least=1024):
     """The record as a float array, or a RecordError that says what is wrong with it."""
-    if values is None:
-        raise RecordError("no record was given")
-    try:
-        record = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise RecordError(f"the record is not a sequence of numbers: {error}") from None
-    if record.ndim != 1:
-        raise RecordError(f"the record must be one sequence, not an array of shape {record.shape}")
+    record = numbers(values, RecordError, "record")
     if record.size < least:
         raise RecordError(f"the record has {record.size} samples; at least {least} are needed")
-    if not np.all(np.isfinite(record)):
-        raise RecordError(f"the record holds {int(np.sum(~np.isfinite(record)))} values that are not finite")
     return record
 
 

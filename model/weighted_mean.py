@@ -7,6 +7,8 @@ plain average, and it is symmetric, so the order of the record does not change t
 """
 import numpy as np
 
+from model.records import numbers
+
 LENGTH = 256
 
 
@@ -24,15 +26,8 @@ def triangle(n=LENGTH):
 
 def weighted_mean(values, n=LENGTH):
     """The triangular-weighted mean of exactly n samples."""
-    if values is None:
-        raise BitstreamError("no bitstream was given")
-    try:
-        samples = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise BitstreamError(f"the bitstream is not a sequence of numbers: {error}") from None
-    if samples.ndim != 1 or samples.size != n:
-        raise BitstreamError(f"the bitstream has {samples.size} samples in shape {samples.shape}; exactly {n} are needed")
-    if not np.all(np.isfinite(samples)):
-        raise BitstreamError("the bitstream holds values that are not finite")
+    samples = numbers(values, BitstreamError, "bitstream")
+    if samples.size != n:
+        raise BitstreamError(f"the bitstream has {samples.size} samples; exactly {n} are needed")
     weights = triangle(n)
     return float(np.dot(weights, samples) / weights.sum())

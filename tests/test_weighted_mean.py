@@ -40,7 +40,7 @@ def test_unequal_values_in_both_orders():
     (["a"] * 256, "not a sequence of numbers"),
     (np.ones(255), "exactly 256"),
     (np.ones(257), "exactly 256"),
-    (np.ones((2, 128)), "exactly 256"),
+    (np.ones((2, 128)), "one sequence"),
     (np.r_[np.ones(255), np.inf], "not finite"),
 ])
 def test_missing_or_garbled_bitstream_fails(values, words):

@@ -99,3 +99,47 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   copy of the phase at dacdrv's port.
 - **Slow bench runs.** `tran 20p 2.1u` took 6 min 45 s; with `tran 0.1n` (edges still resolved by
   the truncation-error control) the same bench takes ~2.3 min.
+- **Slim clkgen/dacdrv (task D), first cut: gap 2.42 ns, PHxE lead 1.16 ns at tt.** Run:
+  `timing` tt with one long-L stage (l = 1 um) into 37.5 fF for the lead and for D1, and a
+  0.5 um DCLK pull-down in the phase latch. Cause: each stage was sized at ~1.5 ns from the old
+  0.45 ns-per-stage figure, but the fixed part of the delay is small. Fix: l = 2 um in both slow
+  stages and l = 1 um on the latch pull-down: gap 3.70 / 4.29 / 3.77 / 6.15 ns, lead 2.09 / 2.44 /
+  2.20 / 3.71 ns (tt / slow / fast / slow 125 C).
+- **Slim dacdrv: lines opened 0.66 ns after their phase (tt).** Cause: W = NAND(DP1_B, DP2_B) put
+  W_B three gates behind PHx, and the true lines hung off the heavy _B lines through kit inverters.
+  Fix: W_B from an OAI21 with a high threshold on PH1/PH2, skewed (strong-NMOS) true-line
+  inverters, weaker NAND pull-downs: 0.33 ns (tt), 0.25 (fast), 0.43 (slow), 0.45 (slow 125 C).
+  A light predriver for PHx's inv_16 (instead of driving it from PHx_B) did not help (0.32 ns tt)
+  and cost 0.2 ns of gap: reverted. The slow-corner lag stays open (above the ~0.3 ns aim).
+
+## Whole modulator, integration and benches (top/, benches/dc, supply, settling, loop1, loop2)
+
+- **Whole-modulator transients stopped with 'timestep too small' (trouble reported at vdda).**
+  Runs: dc at tt and settling at tt and slow, first with `.ic` and an operating point, then from a
+  supply ramp with `uic`. The reported node moved to whichever supply was left shared when blocks
+  were fed from separate sources, so it does not name the cause; snapshots at each stop showed the
+  clock generator's slow stage and DCLK starting to move, and kit flip-flop and NOR stack nodes up
+  to 0.25 V beyond the rails. Not cured: 1 nF board decoupling at the supply pins, looser and
+  tighter tolerances (reltol 1e-4 to 5e-3, abstol, vntol, chgtol, trtol), gmin, KLU, pivoting,
+  trapezoidal integration, MOS gate capacitors in place of the clock generator's MIM delay caps,
+  and the slimmer clkgen/dacdrv each moved the stop but did not remove it. Fix that ran the whole
+  72 us at tt: first-order (backward-Euler) integration, `method=gear maxord=1`, kept in
+  signoff/sdm.toml's [spice] options. Its cost is run time (next entry). The cause inside the
+  circuit is not found; it stays open here.
+- **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
+  ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
+  with the slim ones at reltol 1e-3 when it ran through, and 23.6 min for the whole run with
+  maxord=1. Causes: ~370 PSP transistors at ~5 us of CPU each per Newton iteration, and ~900 time
+  points per us around the switching edges. Attempt 1: clkgen and dacdrv rewritten from 287 to 94
+  transistors (fewer, sharper edges): 5x fewer time points, but the run did not finish at
+  reltol 1e-3 (previous entry). Open: listed in signoff/pending.
+- **Settling bench compared absolute X1 between the two runs.** Run: settling, slow/125 C:
+  6.2% "error", with the per-phase steps of the two runs equal within 1.4 mV. Cause: each run starts
+  from its own power-up, and the integrator keeps the offset of its state; the fast and slow runs
+  also drift apart slowly. Fix: compare each phase's step (X1 at a phase end less X1 at the
+  previous end) between the runs.
+- **Loop benches lost the operating point at fast/125 C.** Run: loop1 and loop2 at fast: output
+  common mode 0.42 V, A0 15.6 dB. Cause: 1 Gohm DC paths against the off switches' leakage at 125 C;
+  the vfix estimate assumed no leakage. Fix: 10 Mohm paths and a second operating point that
+  corrects vfix by the remaining output common-mode error; output CM then within 0.2 mV of VOCM
+  at every corner.
