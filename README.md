@@ -52,7 +52,7 @@ transistor figures are schematic (no layout yet).
 | dc_quarter: +0.25 FS within 0.02 FS, every corner | tt 0.0011 FS, fast 0.0010 FS; slow: the transient stopped | A | schematic | open (pending) |
 | ota1_offset: +-6 mV at 3 sigma, 30 fixed-seed samples | -2.92 mV (mean -0.09 mV, sigma 0.94 mV), inputs at 0.289 to 0.315 V | A | schematic (row wants extracted) | met on the schematic |
 | settling: <= 0.1% at slow, -40 C and 125 C | 0.26% (-40 C), 0.40% (125 C) | B | schematic | missed (pending) |
-| supply_current: <= 0.6 mA, tt | 0.335 mA (VDDA) | A | schematic | met |
+| supply_current: <= 0.6 mA, tt | 0.335 mA (VDDA) | A, and B' (`signoff sim ... supply --corner tt` after shortening the bench to 7.6 us: 0.3354 mA) | schematic | met |
 | i1_pm_dm / i1_pm_cm: >= 60 / 50 deg | worst 88.7 / 91.1 deg (fast) | A | schematic | met |
 | i2_pm_dm / i2_pm_cm: >= 60 / 50 deg | worst 87.7 / 98.5 deg (fast) | A | schematic | met |
 | bias_startup: <= 20 us, 1 us and 1 ms ramps | 0 us at tt, slow, fast (up before the supply is) | A | schematic | met |

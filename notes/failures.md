@@ -124,8 +124,16 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   trapezoidal integration, MOS gate capacitors in place of the clock generator's MIM delay caps,
   and the slimmer clkgen/dacdrv each moved the stop but did not remove it. Fix that ran the whole
   72 us at tt: first-order (backward-Euler) integration, `method=gear maxord=1`, kept in
-  signoff/sdm.toml's [spice] options. Its cost is run time (next entry). The cause inside the
-  circuit is not found; it stays open here.
+  signoff/sdm.toml's [spice] options, but the whole run of signoff (run A, 2026-12-22) showed it
+  is not enough: 4 of 5 inputs at tt and the slow corner still stopped (at 2.4 to 25.9 us, most
+  1.5 to 6 ns after a clock edge: DCLK rising, or the DAC switches closing). Further diagnostics,
+  each on a copy of a failing deck, none a change to the product: a smooth behavioural comparator in
+  place of the StrongARM and SR latch (stopped at 1.4 us); every block on its own ideal supply (the
+  report moved to the bench's vddd, which feeds only the bench's drivers); ideal capacitors in
+  place of cap_cmim (stopped at 12.9 us; an earlier attempt at this that seemed to pass had not run
+  at all, a parameter mismatch, and is void); cshunt 1e-16 and 1e-15, bypass=0, a 1 ns maximum
+  step. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
+  signoff/pending for it.
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
   with the slim ones at reltol 1e-3 when it ran through, and 23.6 min for the whole run with
