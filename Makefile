@@ -12,7 +12,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: dc test model review signoff
 
 dc:
-	$(SIM) dc --corner tt
+	$(SIM) dc --corner tt --at vin=0.25
 
 test:
 	python3 -m pytest -q tests
