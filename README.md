@@ -98,7 +98,8 @@ what it uses, runs `make test`, then `signoff run` on each configuration in `sig
 Measured run times (design review R4; budget 4 min a whole-modulator run on one core): the dc
 bench's 72 us at tt took 23.6 min of one core with the options in `signoff/sdm.toml` (backward-Euler
 integration, needed so far to get through; notes/failures.md); run A took 22 min wall (103 min of
-CPU) on 8 cores. Both over budget: a row in `signoff/pending`.
+CPU) on 8 cores, and `.ci/run` on a clean clone (empty HOME) 1273 s in all, ending SIGNOFF OPEN.
+The per-run time is over budget: a row in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -131,8 +131,10 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   place of the StrongARM and SR latch (stopped at 1.4 us); every block on its own ideal supply (the
   report moved to the bench's vddd, which feeds only the bench's drivers); ideal capacitors in
   place of cap_cmim (stopped at 12.9 us; an earlier attempt at this that seemed to pass had not run
-  at all, a parameter mismatch, and is void); cshunt 1e-16 and 1e-15, bypass=0, a 1 ns maximum
-  step. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
+  at all, a parameter mismatch, and is void); ideal resistors in place of the bias block's rsil
+  (stopped at 1.9 us); OTAs without their gain-boost amplifiers, cascode gates on VCASN (stopped
+  at 1.4 us); cshunt 1e-16 and 1e-15, bypass=0, a 1 ns maximum step. The stops are the same at
+  each rerun of the same deck (ngspice is deterministic here), so CI reproduces them. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
   signoff/pending for it.
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
