@@ -134,7 +134,12 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   at all, a parameter mismatch, and is void); ideal resistors in place of the bias block's rsil
   (stopped at 1.9 us); OTAs without their gain-boost amplifiers, cascode gates on VCASN (stopped
   at 1.4 us); cshunt 1e-16 and 1e-15, bypass=0, a 1 ns maximum step. The stops are the same at
-  each rerun of the same deck (ngspice is deterministic here), so CI reproduces them. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
+  each rerun of the same deck (ngspice is deterministic here), so CI reproduces them. Bisection on the slow deck (stops at 2.35 us), 12 us each: a behavioural
+  dacdrv stopped at 0.85 us; ideal clock phases in place of clkgen ran through; clkgen with only
+  DCLK replaced by an ideal pulse (its own DCLK stage left unloaded) ran through; DCLK buffered by
+  two more kit inverters stopped at 1.35 us. So the stops follow clkgen's self-timed DCLK (the
+  loop STROBE -> slow stage -> DCLK -> phase latch -> PHx -> STROBE) and what it drives, not the
+  sharpness of its edge. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
   signoff/pending for it.
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
