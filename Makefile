@@ -5,11 +5,12 @@
 # Longer runs, each one bench at one corner or a short list of them:
 #   make model      the ideal loop: SQNR, swings, capacitor ratios (model/ideal_loop.py)
 #   make review     the design-review runs of doc/review.md, tables in doc/results/
-#   make signoff    the whole sign-off, as CI runs it (minutes; start it in the background)
+#   make signoff    the whole sign-off, as CI runs it (over an hour on 8 cores; start it in the background)
+#   make readme-table RUN="..."   README's results table from the last whole sign-off run
 CONFIG := signoff/sdm.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: dc test model review signoff
+.PHONY: dc test model review signoff readme-table
 
 dc:
 	$(SIM) dc --corner tt --at vin=0.25
@@ -27,3 +28,6 @@ review:
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+readme-table:
+	tools/readme_table.sh "$(RUN)" $(TABLE)

@@ -13,7 +13,8 @@
 * (inputs at half the output common mode, ~0.3 V); both outputs and a bench source vfix to cmfb, with
 * vfix found from two operating points so that the output common mode sits at VOCM (10 Mohm rather
 * than 1 Gohm: the off switches' leakage at 125 C would move the nodes through 1 Gohm). Above a few
-* kHz these paths are open against the summing nodes' ~30 pF and CMFB's ~1 pF. The phase held is set by the parameter ph (1: phase 1, 0: phase 2).
+* kHz these paths are open against the summing nodes' ~30 pF and CMFB's ~1 pF. The phase held is
+* set by the parameter ph (1: phase 1, 0: phase 2).
 Vzp ginn vgp dc 0 ac {vdm}
 Vzn ginp vgn dc 0 ac {-vdm}
 Izp 0 vgp dc 0 ac {idm}

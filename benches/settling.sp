@@ -64,7 +64,6 @@ while k < 13
   let xa[k] = xv
   let k = k + 1
 end
-let fastx = xa
 alterparam tclk=5u
 reset
 tran 10n 72.8u uic
@@ -80,7 +79,7 @@ end
 let emax = 0
 let k = 1
 while k < 13
-  let e = abs((tran1.fastx[k] - tran1.fastx[k - 1]) - (xb[k] - xb[k - 1]))
+  let e = abs((tran1.xa[k] - tran1.xa[k - 1]) - (xb[k] - xb[k - 1]))
   if e > emax
     let emax = e
   end

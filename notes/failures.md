@@ -141,13 +141,55 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   loop STROBE -> slow stage -> DCLK -> phase latch -> PHx -> STROBE) and what it drives, not the
   sharpness of its edge. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
   signoff/pending for it.
+- **Whole-modulator stops: what happens at one, and the setting that ran the whole set (design
+  review L2).** Each attempt below is the 15 dc decks that `signoff run` makes (tt, slow, fast at
+  -0.5, -0.25, 0, +0.25, +0.5 FS: the seven of L2 and the eight that serve model_agreement), taken
+  from `signoff sim` and run by hand, eight at once on 8 cores, one thread each (2026-12-23).
+  - *At a stop.* The tt deck at +0.25 FS without the breakpoint sources stops at 2.85288 us, 2.88 ns
+    after CLK falls, with a step of 2.5e-21 s. Saving every node from 2.80 us: clkgen's lead node
+    `sk` was ramping through 0.45 V (the threshold of the inverter that squares it) with steps grown
+    to 0.48 and 0.96 ns; the next step lands in the cascade that follows (`kd`, `kdb`, the phase
+    latch, PH1_B, PH1, STROBE), Newton fails, and every retry with a step cut by 8 fails too, down
+    to 2.5e-21 s. Nothing in the circuit is at an odd state there: CLK fell, the lead ramp crossed
+    its threshold as on every phase, the comparator had not yet fired. No race was found.
+  - *Why smaller steps do not rescue it (a reading of the simulator's source, not instrumented
+    here).* ngspice's OSDI load routine evaluates each OSDI device (every PSP MOS of the kit) at the
+    previous Newton solution (`CKTrhsOld`) and has no predictor; after a failed Newton attempt that
+    vector holds the failed iterate, not the last accepted point, while built-in devices restart
+    from their predicted state. So once a step into an edge cascade fails, the retries start from
+    the diverged point whatever the step: one failed Newton attempt at an edge can end the run.
+    This fits what the review saw (any change of trajectory moves the stop; `itl4=100` did not
+    help) and the 1e-20 s steps. The cure is to keep steps into the cascades short enough that
+    Newton does not fail there.
+  - *Attempt 1: `method=gear reltol=1e-4 rshunt=1e12` (order 2, default abstol) in [spice], the
+    default maximum step (2 ns from `.tran 2n`), and breakpoints every 1 ns for 8 ns after each CLK
+    edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid tied to
+    nothing else).* All 15 ran through to 72.2 us. err_fs: tt 0.0024 / 0.0011 / 0 / 0.0011 / 0.0023
+    at -0.5 / -0.25 / 0 / +0.25 / +0.5 FS; slow 0.0027 / 0.0015 / 0 / 0.0015 / 0.0027; fast 0.0021 /
+    0.0008 / 0.0001 / 0.0011 / 0.0019. Times 2087 to 2588 s each (35 to 43 min), eight at once;
+    alone, a 3.1 us piece of the tt deck runs 1.7x faster than with seven others beside it. Kept.
+  - *Attempt 2, for speed: attempt 1 with `reltol=1e-3` and a 10 ns maximum step.* 1.8 to 2.2x fewer
+    Newton iterations on a 3.1 us piece, but 8 of the 12 decks started stopped (two at 25 and 29 ns,
+    during the supply ramp, the others at 3.1 to 43 us; tt at four of its five inputs) before the
+    set was ended with 4 still running. Dropped: the looser setting is not robust.
+  - *Attempt 3, the same check without the breakpoints:* the tt deck at +0.25 FS stops at 2.85 us
+    (the stop above). The breakpoints are what hold attempt 1.
+  The run time stays over the R4 budget (next entry).
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
   with the slim ones at reltol 1e-3 when it ran through, and 23.6 min for the whole run with
   maxord=1. Causes: ~370 PSP transistors at ~5 us of CPU each per Newton iteration, and ~900 time
   points per us around the switching edges. Attempt 1: clkgen and dacdrv rewritten from 287 to 94
   transistors (fewer, sharper edges): 5x fewer time points, but the run did not finish at
-  reltol 1e-3 (previous entry). Open: listed in signoff/pending.
+  reltol 1e-3 (previous entry). With the setting that runs the whole set (gear order 2, reltol
+  1e-4, breakpoints after each edge; previous entry but one): 35 to 43 min a run with eight at
+  once. A 3.1 us piece of the tt deck (`rusage`): 5186 accepted and 1481 rejected time points,
+  23231 Newton iterations, 76 s alone (3.3 ms an iteration, ~89% of it in device loading) and
+  130 s with seven other runs beside it; per phase ~412 points, ~290 of them in the 20 ns after
+  each clock edge and ~100 set by the 2 ns maximum step. Scaled, ~29 min alone for 72 us (an
+  estimate). A 10 ns maximum step cut the iterations by 9% and reltol 1e-3 by 45%, but neither
+  holds the whole set (previous entry but one). Open: listed in signoff/pending; the next cuts are
+  devices (ota1 and ota2 are 61 transistors each, 32 of them CMFB switches) and edges a phase.
 - **Settling bench compared absolute X1 between the two runs.** Run: settling, slow/125 C:
   6.2% "error", with the per-phase steps of the two runs equal within 1.4 mV. Cause: each run starts
   from its own power-up, and the integrator keeps the offset of its state; the fast and slow runs
