@@ -15,9 +15,10 @@ end='<!-- end of results table -->'
   || { echo "readme_table: README.md must hold each marker line once" >&2; exit 1; }
 {
   awk -v b="$begin" '{ print } $0 == b { exit }' README.md
-  echo "From \`signoff run signoff/sdm.toml\`, whole: $run. Each row's status says whether its"
-  echo "figure is from the schematic, the extracted layout or the model; \"Where\" is the corner of the"
-  echo "worst value."
+  echo "From \`signoff run signoff/sdm.toml\`, whole: $run."
+  echo
+  echo "Each row's status says whether its figure is from the schematic, the extracted layout or the"
+  echo "model; \"Where\" is the corner of the worst value."
   echo
   cat "$table"
   awk -v e="$end" '$0 == e { on = 1 } on { print }' README.md
