@@ -112,7 +112,7 @@ The two commands that set up a fresh machine's first runs:
 
     make dc      # main job: the whole modulator on transistors at tt, DC input +0.25 FS;
                  # prints mean_fs (the triangular-weighted 256-sample mean) and err_fs;
-                 # 38 min of one core on a clean clone (2026-12-23)
+                 # 38 min on a clean clone with CI running beside it (2026-12-23)
     make test    # the project's own tests (pytest)
 
 Until the real-number model exists, `make dc` prints the figures and the rows convert_tt and
@@ -122,8 +122,9 @@ stands in `signoff/pending`.
 
 `make model` runs the ideal loop; `make review` reruns the design-review benches into
 `doc/results/review_runs.md`; `make signoff` runs the whole sign-off as CI does (over an hour on
-8 cores); `make readme-table RUN="..."` puts the table of the last whole run into this README. `.ci/run` installs
-what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`.
+8 cores); `make readme-table RUN="..."` puts the table of the last whole run into this README.
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in
+`signoff/`.
 
 Measured run times (design review R4; budget 4 min a whole-modulator run on one core): each of
 the 15 dc runs (72 us) took 35 to 43 min with eight at once on 8 cores (run D); alone, one runs

@@ -123,8 +123,8 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   tighter tolerances (reltol 1e-4 to 5e-3, abstol, vntol, chgtol, trtol), gmin, KLU, pivoting,
   trapezoidal integration, MOS gate capacitors in place of the clock generator's MIM delay caps,
   and the slimmer clkgen/dacdrv each moved the stop but did not remove it. Fix that ran the whole
-  72 us at tt: first-order (backward-Euler) integration, `method=gear maxord=1`, kept in
-  signoff/sdm.toml's [spice] options, but the whole run of signoff (run A, 2026-12-22) showed it
+  72 us at tt: first-order (backward-Euler) integration, `method=gear maxord=1`, then kept in
+  signoff/sdm.toml's [spice] options (replaced on 2026-12-23: next entry), but the whole run of signoff (run A, 2026-12-22) showed it
   is not enough: 4 of 5 inputs at tt and the slow corner still stopped (at 2.4 to 25.9 us, most
   1.5 to 6 ns after a clock edge: DCLK rising, or the DAC switches closing). Further diagnostics,
   each on a copy of a failing deck, none a change to the product: a smooth behavioural comparator in
@@ -139,8 +139,8 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   DCLK replaced by an ideal pulse (its own DCLK stage left unloaded) ran through; DCLK buffered by
   two more kit inverters stopped at 1.35 us. So the stops follow clkgen's self-timed DCLK (the
   loop STROBE -> slow stage -> DCLK -> phase latch -> PHx -> STROBE) and what it drives, not the
-  sharpness of its edge. The cause inside the circuit is not found; convert_tt, dc_quarter and settling stay in
-  signoff/pending for it.
+  sharpness of its edge. The cause inside the circuit was not found then; convert_tt, dc_quarter
+  and settling stayed in signoff/pending for it (the next entry has what was found and what holds).
 - **Whole-modulator stops: what happens at one, and the setting that ran the whole set (design
   review L2).** Each attempt below is the 15 dc decks that `signoff run` makes (tt, slow, fast at
   -0.5, -0.25, 0, +0.25, +0.5 FS: the seven of L2 and the eight that serve model_agreement), taken
