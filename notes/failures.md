@@ -126,7 +126,8 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   72 us at tt: first-order (backward-Euler) integration, `method=gear maxord=1`, then kept in
   signoff/sdm.toml's [spice] options (replaced on 2026-12-23: next entry), but the whole run of
   signoff (run A, 2026-12-22) showed it is not enough: 4 of 5 inputs at tt and the slow corner
-  still stopped (at 2.4 to 25.9 us, most 1.5 to 6 ns after a clock edge: DCLK rising, or the DAC switches closing). Further diagnostics,
+  still stopped (at 2.4 to 25.9 us, most 1.5 to 6 ns after a clock edge: DCLK rising, or the DAC
+  switches closing). Further diagnostics,
   each on a copy of a failing deck, none a change to the product: a smooth behavioural comparator in
   place of the StrongARM and SR latch (stopped at 1.4 us); every block on its own ideal supply (the
   report moved to the bench's vddd, which feeds only the bench's drivers); ideal capacitors in
