@@ -5,12 +5,16 @@
 # Longer runs, each one bench at one corner or a short list of them:
 #   make model      the ideal loop: SQNR, swings, capacitor ratios (model/ideal_loop.py)
 #   make review     the design-review runs of doc/review.md, tables in doc/results/
+#   make crossings  each block's shortest bench at the crossed corners of corners/crossings.toml,
+#                   table in doc/crossings.md (outside CI)
 #   make signoff    the whole sign-off, as CI runs it (over an hour on 8 cores; start it in the background)
 #   make readme-table RUN="..."   README's results table from the last whole sign-off run
+#   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py)
 CONFIG := signoff/sdm.toml
+PDK_ROOT ?= /opt/pdk
 SIM := signoff sim $(CONFIG)
 
-.PHONY: dc test model review signoff readme-table
+.PHONY: dc test model review crossings signoff readme-table layout
 
 dc:
 	$(SIM) dc --corner tt --at vin=0.25
@@ -24,10 +28,19 @@ model:
 review:
 	mkdir -p doc/results
 	python3 -m model.ideal_loop > doc/results/ideal_loop.txt
-	tools/review_runs.sh > doc/results/review_runs.md
+	tools/sim_table.sh signoff/sdm.toml tools/review_runs.txt > doc/results/review_runs.md
+
+crossings:
+	{ cat corners/crossings_intro.md; tools/sim_table.sh corners/crossings.toml corners/crossings_runs.txt; } > doc/crossings.md.new
+	mv doc/crossings.md.new doc/crossings.md
 
 signoff:
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 readme-table:
 	tools/readme_table.sh "$(RUN)" $(TABLE)
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/int1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/ota1_part.py

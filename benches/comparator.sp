@@ -28,9 +28,9 @@ CWCK clk 0 20f
 VRS rsts 0 pwl(0 0 20n {vddd} 100n {vddd} 100.5n 0)
 XDRR rst_n rsts vddd 0 sg13g2_inv_1
 
-* ---- input: +-vd/2 differential around 0.6 V, sign changes at mid-phase ----
-VIP sp 0 pulse({0.6+vd/4} {0.6-vd/4} 155n 1n 1n 249n 500n)
-VIN sn 0 pulse({0.6-vd/4} {0.6+vd/4} 155n 1n 1n 249n 500n)
+* ---- input: +-vd/2 a side around 0.6 V, +-vd (1 mV) differential (design review L8) ----
+VIP sp 0 pulse({0.6+vd/2} {0.6-vd/2} 155n 1n 1n 249n 500n)
+VIN sn 0 pulse({0.6-vd/2} {0.6+vd/2} 155n 1n 1n 249n 500n)
 RIP sp inp 2k
 RIN sn inn 2k
 CIP inp 0 2p

@@ -1,10 +1,11 @@
 sdm loop1 bench: first integrator's differential and common-mode loop gain in each held phase
 * Rows i1_pm_dm (loop1.pm_dm_deg, >= 60 deg) and i1_pm_cm (loop1.pm_cm_deg, >= 50 deg); each
-* figure is printed once per held phase, and both are judged (the worst phase binds).
+* figure is printed once per held phase, and both are judged (the worst phase binds). Each reads 0
+* unless the operating point is right (benches/loop_probe.spice: output CM and differential, A0).
 * sc1 and ota1 with the real bias block, the OTA's inputs and its CMFB/CMCTL joint broken by the
 * probes of benches/loop_probe.spice. Load: sc2's switched capacitors with their summing nodes held
 * at 0.3 V and their outputs at 0.6 V by bench sources (ota2's virtual ground), as X1 sees them.
-.param vdd=1.2 vddd=1.2 ph=1 vdm=0 idm=0 vcmi=0 icmi=0 vfix=0
+.param vdd=1.2 vddd=1.2 ph=1 vdm=0 idm=0 vcmi=0 icmi=0 vfix=0 vdfx=0
 .include cells/ota1.spice
 .include cells/sc1.spice
 .include cells/sc2.spice

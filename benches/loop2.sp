@@ -1,10 +1,11 @@
 sdm loop2 bench: second integrator's differential and common-mode loop gain in each held phase
 * Rows i2_pm_dm (loop2.pm_dm_deg, >= 60 deg) and i2_pm_cm (loop2.pm_cm_deg, >= 50 deg); each
-* figure is printed once per held phase, and both are judged (the worst phase binds).
+* figure is printed once per held phase, and both are judged (the worst phase binds). Each reads 0
+* unless the operating point is right (benches/loop_probe.spice: output CM and differential, A0).
 * sc2 and ota2 with the real bias block, the OTA's inputs and its CMFB/CMCTL joint broken by the
 * probes of benches/loop_probe.spice. X1 comes from bench sources at VOCM through 1 kohm (the first
 * OTA's output); the load is the real comparator, held in reset (STROBE low).
-.param vdd=1.2 vddd=1.2 ph=1 vdm=0 idm=0 vcmi=0 icmi=0 vfix=0
+.param vdd=1.2 vddd=1.2 ph=1 vdm=0 idm=0 vcmi=0 icmi=0 vfix=0 vdfx=0
 .include cells/ota2.spice
 .include cells/sc2.spice
 .include cells/bias.spice

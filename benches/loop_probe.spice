@@ -9,28 +9,59 @@
 *   T  = (Tv Ti - 1) / (Tv + Ti + 2),  PM = 180 + phase(T) at |T| = 1.
 * Differential: +-0.5 on the two sides, differences taken P minus N. Common mode: one break.
 * DC: in a held phase the summing nodes and CMFB touch only capacitors, so 10 Mohm bench paths set
-* the operating point (review R7): each output to its summing node and the summing node to ground
-* (inputs at half the output common mode, ~0.3 V); both outputs and a bench source vfix to cmfb, with
-* vfix found from two operating points so that the output common mode sits at VOCM (10 Mohm rather
-* than 1 Gohm: the off switches' leakage at 125 C would move the nodes through 1 Gohm). Above a few
-* kHz these paths are open against the summing nodes' ~30 pF and CMFB's ~1 pF. The phase held is
-* set by the parameter ph (1: phase 1, 0: phase 2).
+* the operating point (review R7): each output to its summing node and the summing node to a bench
+* source +-vdfx (inputs at half the output common mode, ~0.3 V); both outputs and a bench source
+* vfix to cmfb (10 Mohm rather than 1 Gohm: the off switches' leakage at 125 C would move the
+* nodes through 1 Gohm). vfix and vdfx are trimmed so that the output common mode sits at VOCM and
+* the output differential at zero: an operating point a step, starting from the previous phase's
+* values, repeated (at most 7) until |CM error| + |DM| < 0.5 mV ("trim steps" is echoed). A step
+* whose operating point fails (gmin and source stepping failed now and then at slow/-40 C, and
+* ngspice's fallback transient operating point does not reach DC through these paths) costs one
+* step; a point that stays wrong is caught by the check below. Why vdfx: the off switches'
+* leakage into the summing nodes is not equal on the two sides with the bit held (the DAC plates
+* sit at REFP on one side and REFN on the other), and through 10 Mohm a few nA read as tens of mV
+* of output differential (-35 mV at fast/125 C before this trim; -3.6 mV with 1 Mohm paths, so it
+* scales with the bench resistor: the bench's doing). In the modulator the summing nodes have no
+* DC path and that leakage moves a phase's charge by a negligible amount, so the bench cancels it
+* at DC. Each path is 10 Mohm in series with an ideal 1 MH (bench elements): the same path at DC,
+* open (> 6 Gohm) from the sweep's 1 kHz up, so that neither the loop gain at 1 kHz (A0) nor the
+* margins see the bench's resistors (10 Mohm alone would load the outputs and, against the second
+* integrator's ~3.5 pF summing nodes, still conduct at 1 kHz: A0 read 14 dB low on ota2 at tt).
+* The phase held is set by the parameter ph (1: phase 1, 0: phase 2).
+*
+* Operating-point check (design review L4): the margins are printed only when the output common
+* mode is within 5 mV of VOCM, the output differential within 5 mV and A0 (the differential loop
+* gain at 1 kHz, a0_dm_db) >= 60 dB; otherwise pm_dm_deg and pm_cm_deg read 0 and an echo line
+* names the condition that failed (pm_dm_meas_deg, pm_cm_meas_deg: the margins as measured, for
+* the record, judged by no row). Printed each phase: out_cm_v, vocm_v, out_cm_err_mv, out_dm_mv,
+* in_cm_v, the trims (vfix_v, vdfx_mv), a0_dm_db, the margins and crossovers.
 Vzp ginn vgp dc 0 ac {vdm}
 Vzn ginp vgn dc 0 ac {-vdm}
 Izp 0 vgp dc 0 ac {idm}
 Izn 0 vgn dc 0 ac {-idm}
 Vzc cmctl cmfb dc 0 ac {vcmi}
 Izc 0 cmfb dc 0 ac {icmi}
-Rdcp outp vgp 10Meg
-Rdcpg vgp 0 10Meg
-Rdcn outn vgn 10Meg
-Rdcng vgn 0 10Meg
-Rcmp outp cmfb 10Meg
-Rcmn outn cmfb 10Meg
+Rdcp outp dcp1 10Meg
+Ldcp dcp1 vgp 1Meg
+Rdcpg vgp dcp2 10Meg
+Ldcpg dcp2 vdfp 1Meg
+Rdcn outn dcn1 10Meg
+Ldcn dcn1 vgn 1Meg
+Rdcng vgn dcn2 10Meg
+Ldcng dcn2 vdfn 1Meg
+Vdfp vdfp 0 {vdfx}
+Vdfn vdfn 0 {-vdfx}
+Rcmp outp dcc1 10Meg
+Lcmp dcc1 cmfb 1Meg
+Rcmn outn dcc2 10Meg
+Lcmn dcc2 cmfb 1Meg
 Vfix vfix 0 {vfix}
-Rcmf vfix cmfb 10Meg
+Rcmf vfix dcc3 10Meg
+Lcmf dcc3 cmfb 1Meg
 .control
 set num_threads=1
+set vfixv = 0
+set vdfxv = 0
 let phase = 1
 while phase >= 0
   alterparam ph = $&phase
@@ -38,23 +69,46 @@ while phase >= 0
   alterparam idm = 0
   alterparam vcmi = 0
   alterparam icmi = 0
-  alterparam vfix = 0
+  alterparam vfix = $vfixv
+  alterparam vdfx = $vdfxv
   reset
   op
   let vfx = 3 * v(cmfb) - 2 * v(vocm)
+  let vdx = $vdfxv + (v(outp) - v(outn)) / 2
   set vfixv = $&vfx
+  set vdfxv = $&vdx
   alterparam vfix = $&vfx
+  alterparam vdfx = $&vdx
   reset
   op
-  let vfx = $vfixv + 2 * ((v(outp) + v(outn)) / 2 - v(vocm))
-  alterparam vfix = $&vfx
-  reset
-  op
+  set ntr = 1
+  repeat 6
+    let trerr = abs((v(outp) + v(outn)) / 2 - v(vocm)) + abs(v(outp) - v(outn))
+    if trerr < 0.5e-3
+      break
+    end
+    let vfx = $vfixv + 2 * ((v(outp) + v(outn)) / 2 - v(vocm))
+    let vdx = $vdfxv + (v(outp) - v(outn)) / 2
+    set vfixv = $&vfx
+    set vdfxv = $&vdx
+    alterparam vfix = $&vfx
+    alterparam vdfx = $&vdx
+    reset
+    op
+    let ntrv = $ntr + 1
+    set ntr = $&ntrv
+  end
+  echo "trim steps: $ntr"
   let out_cm_v = (v(outp) + v(outn)) / 2
-  let out_dm_v = v(outp) - v(outn)
   let vocm_v = v(vocm)
+  let out_cm_err_mv = 1000 * (out_cm_v - vocm_v)
+  let out_dm_mv = 1000 * (v(outp) - v(outn))
   let in_cm_v = (v(ginp) + v(ginn)) / 2
-  print out_cm_v out_dm_v vocm_v in_cm_v
+  let vfix_v = $vfixv
+  let vdfx_mv = 1000 * $vdfxv
+  set cmerr = $&out_cm_err_mv
+  set dmerr = $&out_dm_mv
+  print out_cm_v vocm_v out_cm_err_mv out_dm_mv in_cm_v vfix_v vdfx_mv
   alterparam vdm = 0.5
   reset
   ac dec 20 1k 1G
@@ -95,7 +149,27 @@ while phase >= 0
   let pm_cm_deg = 180 + ph_cm
   let fc_cm_mhz = fc_cm / 1e6
   echo "phase held: $&phase (1: phase 1, 0: phase 2)"
+  let opok = 1
+  if abs($cmerr) > 5
+    echo "operating point wrong: output common mode $cmerr mV from VOCM (limit 5 mV): margins not printed"
+    let opok = 0
+  end
+  if abs($dmerr) > 5
+    echo "operating point wrong: output differential $dmerr mV (limit 5 mV): margins not printed"
+    let opok = 0
+  end
+  if a0_dm_db < 60
+    echo "operating point wrong: A0 $&a0_dm_db dB below 60 dB: margins not printed"
+    let opok = 0
+  end
+  let pm_dm_meas_deg = pm_dm_deg
+  let pm_cm_meas_deg = pm_cm_deg
+  if opok < 0.5
+    let pm_dm_deg = 0
+    let pm_cm_deg = 0
+  end
   print pm_dm_deg fc_dm_mhz a0_dm_db pm_cm_deg fc_cm_mhz
+  print pm_dm_meas_deg pm_cm_meas_deg
   let phase = phase - 1
 end
 .endc

@@ -2,9 +2,16 @@ ota_ac: ota1 and ota2 in their integrators' transfer-phase feedback, loop gain, 
 * Differential loop broken at the OTA inputs by series test sources (summing node 32 pF >> gate
 * 0.3 pF, so voltage injection there is accurate). Common-mode loop closed: CMFB joined to CMCTL,
 * PH1 held high (CMFB pair A across Cc, pair B on VOCM/VBN). DC: 1 Gohm bench paths, output to
-* opposite input and input to ground (inputs at ~0.3 V), and a 10 Mohm path on CMFB (stiffer than the off switches' leakage) to the
-* switched-capacitor CMFB's steady state (CMFB = VBN + Vout_cm - VOCM), which no .op can see.
-.param vdd=1.2 vddd=1.2
+* opposite input and input to a bench source (inputs at ~0.3 V), and a 10 Mohm path on CMFB
+* (stiffer than the off switches' leakage) to the switched-capacitor CMFB's steady state
+* (CMFB = VBN + Vout_cm - VOCM), which no .op can see.
+* Output swing: the input-side bench sources at +-vod/2 set OUTP - OUTN = vod (the summing nodes
+* are equal, so Vout_dm = V(RG P end) - V(RG N end)). Run once balanced (vod = 0) and once at
+* full swing, vod = 0.4 V (X1 and X2 reach +-0.4 V differential, architecture R1); the circuit is
+* symmetric, so -0.4 V reads the same. Figures: otaN_a0_db balanced, otaN_a0_fs_db at 0.4 V
+* (design target for ota1: >= 70 dB at slow/125 C, architecture section 4), both the OTA's own
+* gain at 10 Hz; the rest at balance. Temperature: the corner's, or the run's `--at temp=`.
+.param vdd=1.2 vddd=1.2 vod=0
 .include cells/bias.spice
 .include cells/ota1.spice
 .include cells/ota2.spice
@@ -39,8 +46,10 @@ XCL1P o1p 0 cap_cmim w=36.5u l=36.5u
 XCL1N o1n 0 cap_cmim w=36.5u l=36.5u
 RF1P o1n s1p 1G
 RF1N o1p s1n 1G
-RG1P s1p 0 1G
-RG1N s1n 0 1G
+RG1P s1p vgo1p 1G
+RG1N s1n vgo1n 1G
+VGO1P vgo1p 0 {vod/2}
+VGO1N vgo1n 0 {-vod/2}
 BCM1 d1 0 v = 0.5*(v(o1p)+v(o1n)) - v(vocm) + v(x1.vbn)
 RCM1 d1 cm1 10Meg
 
@@ -56,8 +65,10 @@ XCL2P o2p 0 cap_cmim w=5.8u l=5.8u
 XCL2N o2n 0 cap_cmim w=5.8u l=5.8u
 RF2P o2n s2p 1G
 RF2N o2p s2n 1G
-RG2P s2p 0 1G
-RG2N s2n 0 1G
+RG2P s2p vgo2p 1G
+RG2N s2n vgo2n 1G
+VGO2P vgo2p 0 {vod/2}
+VGO2N vgo2n 0 {-vod/2}
 BCM2 d2 0 v = 0.5*(v(o2p)+v(o2n)) - v(vocm) + v(x2.vbn)
 RCM2 d2 cm2 10Meg
 
@@ -99,5 +110,22 @@ let ota2_fc_mhz = ota2_fc_hz/1e6
 let ota2_pm_deg = 180 + ota2_ph
 print ota1_a0_db ota1_ugf_mhz ota1_fc_mhz ota1_pm_deg
 print ota2_a0_db ota2_ugf_mhz ota2_fc_mhz ota2_pm_deg
+* full swing: OUTP - OUTN = 0.4 V
+alterparam vod = 0.4
+reset
+op
+let ota1_vod_v = v(o1p) - v(o1n)
+let ota2_vod_v = v(o2p) - v(o2n)
+let ota1_vocm_err_mv = 1000 * ((v(o1p) + v(o1n)) / 2 - v(vocm))
+let ota2_vocm_err_mv = 1000 * ((v(o2p) + v(o2n)) / 2 - v(vocm))
+print ota1_vod_v ota1_vocm_err_mv ota2_vod_v ota2_vocm_err_mv
+ac dec 20 1 1e9
+let a1 = (v(o1p)-v(o1n))/(v(g1p)-v(g1n))
+let a2 = (v(o2p)-v(o2n))/(v(g2p)-v(g2n))
+let a1db = db(a1)
+let a2db = db(a2)
+meas ac ota1_a0_fs_db find a1db at=10
+meas ac ota2_a0_fs_db find a2db at=10
+print ota1_a0_fs_db ota2_a0_fs_db
 .endc
 .end

@@ -38,15 +38,20 @@ Vvcm vcm_s 0 0.3
 Rvcm vcm_s vcm 100
 Vclk clk_s 0 pulse({vddd} 0 100n 0.3n 0.3n 249.7n 500n)
 xclkdrv clk clk_s vddd 0 sg13g2_inv_4
-* A numerical aid, not part of the circuit: two 1 uV pulse sources, each into 1 Mohm and tied to
-* nothing else, put a time point every 1 ns for 8 ns after each CLK edge (the edges come every
+* A numerical aid, not part of the circuit: four 1 uV pulse sources, each into 1 Mohm and tied to
+* nothing else, put a time point every 1 ns for 16 ns after each CLK edge (the edges come every
 * 250 ns from 100 ns). Without them a step grew to 1-2 ns on a slow ramp just after an edge and
 * then met the cascade of edges that follows, and runs stopped with 'timestep too small' (design
-* review L2, notes/failures.md).
+* review L2, notes/failures.md). 8 ns ran all 15 runs of the first landing through; 16 ns covers
+* the cascade to the DAC lines' closing at the slow corner too (the settling bench's stop at 9 ns).
 Vbp1 bp1 0 pulse(0 1u 100.5n 1n 1n 1n 250n)
 Rbp1 bp1 0 1Meg
 Vbp2 bp2 0 pulse(0 1u 104.5n 1n 1n 1n 250n)
 Rbp2 bp2 0 1Meg
+Vbp3 bp3 0 pulse(0 1u 108.5n 1n 1n 1n 250n)
+Rbp3 bp3 0 1Meg
+Vbp4 bp4 0 pulse(0 1u 112.5n 1n 1n 1n 250n)
+Rbp4 bp4 0 1Meg
 Vrst rst_s 0 pwl(0 0 150n 0 150.3n {vddd})
 xrstdrv rst_n rst_s vddd 0 sg13g2_buf_2
 xdut vdda vddd 0 inp inn refp refn vcm clk rst_n dout dclk sdm

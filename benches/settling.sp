@@ -3,8 +3,9 @@ sdm settling bench: first integrator, full-scale steps, error against a 10x long
 * int1 with the real clkgen, dacdrv and bias, loaded by the whole second integrator (int2), runs a
 * fixed pattern: the input at +FS for two phases and -FS for two (U = +-0.5 V; its edges 20 ns
 * after the clock edges, away from the sampling instants), the DAC bit
-* (dacdrv's Q, from a bench source through a kit buffer, a few ns after each clock edge) at
-* 1, 0, 0, 1 for phases 0..3. X1 then steps by about 0.17 and 0.2 V in turn, up and down: the
+* (dacdrv's Q, from a kit flip-flop clocked by clkgen's own DCLK, as in the modulator, so the bit
+* moves only after the phase has ended: design review L3; its D from a bench source that changes
+* mid-phase) at 1, 0, 0, 1 for phases 0..3. X1 then steps by about 0.17 and 0.2 V in turn, up and down: the
 * largest steps it takes in operation (a1 FS + b1 Vref = 0.2 V), here the full-scale step. The same
 * circuit runs twice: with the 2 MHz clock, and with a clock 10x slower (alterparam: one circuit,
 * one mismatch sample), each from a 50 ns supply ramp (`uic`, as the whole-modulator benches). X1 is
@@ -40,8 +41,22 @@ Vvcm vcm_s 0 0.3
 Rvcm vcm_s vcm 100
 Vclk clk_s 0 pulse({vddd} 0 100n 0.3n 0.3n {tclk / 2 - 0.3n} {tclk})
 xclkdrv clk clk_s vddd 0 sg13g2_inv_4
-Vq q_s 0 pulse(0 {vddd} {100n + 1.5 * tclk + 2n} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
-xqdrv q q_s vddd 0 sg13g2_buf_2
+* A numerical aid, not part of the circuit, as in benches/sdm_env.spice: a time point every 1 ns
+* for 16 ns after each CLK edge (every tclk/2 from 100 ns). Without it the run stopped with
+* 'timestep too small' at 2.36 us at slow/-40 C once the bit came from the flip-flop; with 8 ns, the
+* 10x slower run (10 ns steps) stopped 9 ns after an edge at slow/125 C (design review L2).
+Vbp1 bp1 0 pulse(0 1u 100.5n 1n 1n 1n {tclk / 2})
+Rbp1 bp1 0 1Meg
+Vbp2 bp2 0 pulse(0 1u 104.5n 1n 1n 1n {tclk / 2})
+Rbp2 bp2 0 1Meg
+Vbp3 bp3 0 pulse(0 1u 108.5n 1n 1n 1n {tclk / 2})
+Rbp3 bp3 0 1Meg
+Vbp4 bp4 0 pulse(0 1u 112.5n 1n 1n 1n {tclk / 2})
+Rbp4 bp4 0 1Meg
+Vd d 0 pulse(0 {vddd} {100n + 1.25 * tclk} 0.3n 0.3n {tclk - 0.3n} {2 * tclk})
+* the flip-flop starts from a reset (released at 60 ns, after the supply ramp, before the first DCLK)
+Vrst rst_n 0 pwl(0 0 60n 0 60.3n {vddd})
+xff q qn dclk d rst_n vddd 0 sg13g2_dfrbp_1
 xclk vddd 0 clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b strobe dclk clkgen
 xbias vdda 0 ibp1 ibp2 vcasn vcasp vocm bias
 xdac vddd 0 q ph1 ph2 dclk dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b dacdrv

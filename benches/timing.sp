@@ -1,4 +1,4 @@
-timing: clkgen + comparator + dacdrv with their loads; non-overlap, early lead, stale-bit margin (R11)
+timing: clkgen + comparator + dacdrv with their loads; non-overlap, early lead, stale-bit margin (R11, L5, L6)
 * CLK 2 MHz from a kit inverter driver; the comparator input toggles sign each sample (+-2 mV
 * around 0.6 V through 2 kohm and 2 pF, like OTA2's output), so every bit is fresh and Q moves
 * each sample. Phase 1 while CLK is high: CLK rises near 30 ns, falls near 280 ns, period 500 ns.
@@ -52,8 +52,17 @@ XLPH1E 0 ph1e 0 0 sg13_lv_nmos w=60u l=1u ng=12 as=10.15p ad=8.7p ps=74.06u pd=6
 XLPH2E 0 ph2e 0 0 sg13_lv_nmos w=60u l=1u ng=12 as=10.15p ad=8.7p ps=74.06u pd=63.48u
 XLPH1EB 0 ph1e_b 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
 XLPH2EB 0 ph2e_b 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u
-XLDCK 0 dclk 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
-XLQ 0 q 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+* DCLK and Q inside sdm: a short wire each, then the pin buffers of top/sdm.spice (design review L6)
+CWDCK dclk 0 10f
+CWQ q 0 10f
+XOBQ dout q vddd 0 sg13g2_buf_2
+XOBD dclk_o dclk vddd 0 sg13g2_buf_2
+* the pins loaded as the decimator loads them: DOUT into a kit flip-flop's D, sampled on DCLK's
+* falling edge (an inverter on DCLK), and 20 fF of wire on each pin
+XDINV dclk_n dclk_o vddd 0 sg13g2_inv_1
+XDECFF dq dqn dclk_n dout rst_n vddd 0 sg13g2_dfrbp_1
+CWDOUT dout 0 20f
+CWDCLK dclk_o 0 20f
 XLDP1 0 dp1 0 0 sg13_lv_nmos w=15u l=1u ng=3 as=2.9p ad=2.9p ps=21.16u pd=21.16u
 XLDP1B 0 dp1_b 0 0 sg13_lv_nmos w=15u l=1u ng=3 as=2.9p ad=2.9p ps=21.16u pd=21.16u
 XLDN1 0 dn1 0 0 sg13_lv_nmos w=15u l=1u ng=3 as=2.9p ad=2.9p ps=21.16u pd=21.16u
@@ -69,7 +78,7 @@ XLWNB 0 wn_b 0 0 sg13_lv_nmos w=15u l=1u ng=3 as=2.9p ad=2.9p ps=21.16u pd=21.16
 
 .save v(half) v(clk) v(ph1) v(ph2) v(ph1e) v(ph2e) v(ph1_b) v(ph2_b) v(strobe) v(dclk) v(q)
 .save v(dp1) v(dn1) v(dp2) v(dn2) v(wp) v(wn) v(dp1_b) v(dn1_b) v(dp2_b) v(dn2_b) v(wp_b) v(wn_b)
-.save v(xcmp.ql) i(VMCK) i(VMCMP) i(VMDD) i(VMCMA) v(inp) v(inn)
+.save v(xcmp.ql) i(VMCK) i(VMCMP) i(VMDD) i(VMCMA) v(inp) v(inn) v(dq)
 
 .control
 set num_threads=1
@@ -89,6 +98,8 @@ let mrg = 1
 let sig = 1
 let lag = -1
 let tdc = 0
+let glitch = 0
+let decerr = 0
 * gaps k = 2..7: gap k follows the fall of PH1 (k odd) or PH2 (k even), near 30n + 250n*k
 let k = 2
 while k < 8
@@ -212,22 +223,33 @@ while k < 8
   if tdk - tf > tdc
     let tdc = tdk - tf
   end
-  * first closing edge of any DAC line after Q moved (true lines rise, _B lines fall), and
-  * the opening edge of the ending phase's lines after its fall (lag)
+  * first closing edge of any DAC line after the ending phase fell (true lines rise, _B lines
+  * fall): the stale-bit margin is that edge less the time Q is valid, so a line that closes before
+  * Q moves reads negative (design review L5); and the opening edge of the ending phase's lines
+  * after its fall (lag)
   let tmin = 1
   foreach ln dp1 dn1 dp2 dn2 wp wn
     let rr = 1
     let ff = 0
-    * tl: first crossing of $ln through VDDD/2 after tq (1 s if none)
+    * tl: first closing of $ln through VDDD/2 after the phase fell, tf (1 s if none): a line
+    * that closes on the stale bit before Q moves is seen too (design review L5)
     let sv = v($ln)
     let sb = sv gt hv
     let a0 = sb[0,$&nm2]
     let a1 = sb[1,$&nm1]
     let v0 = sv[0,$&nm2]
     let v1 = sv[1,$&nm1]
-    let cand = (rr*a1*(1-a0) + ff*a0*(1-a1)) * (t1v gt tq)
+    let cand = (rr*a1*(1-a0) + ff*a0*(1-a1)) * (t1v gt tf)
     let tc = t0v + (hv - v0)*(t1v - t0v)/(v1 - v0 + 1 - cand)
     let tl = vecmin(tc*cand + 1 - cand)
+    * tlo: first opening of $ln after tl; before the next phase is 100 ns old it is a glitch
+    let cand = (ff*a1*(1-a0) + rr*a0*(1-a1)) * (t1v gt tl)
+    let tc = t0v + (hv - v0)*(t1v - t0v)/(v1 - v0 + 1 - cand)
+    let tlo = vecmin(tc*cand + 1 - cand)
+    if tl < 0.9 & tlo < tr + 100n
+      let glitch = glitch + 1
+      echo "gap $&k: $ln closes and opens again within the gap"
+    end
     * tlf: first crossing of $ln through VDDD/2 after tg (1 s if none)
     let sv = v($ln)
     let sb = sv gt hv
@@ -248,16 +270,25 @@ while k < 8
   foreach ln dp1_b dn1_b dp2_b dn2_b wp_b wn_b
     let rr = 0
     let ff = 1
-    * tl: first crossing of $ln through VDDD/2 after tq (1 s if none)
+    * tl: first closing of $ln through VDDD/2 after the phase fell, tf (1 s if none): a line
+    * that closes on the stale bit before Q moves is seen too (design review L5)
     let sv = v($ln)
     let sb = sv gt hv
     let a0 = sb[0,$&nm2]
     let a1 = sb[1,$&nm1]
     let v0 = sv[0,$&nm2]
     let v1 = sv[1,$&nm1]
-    let cand = (rr*a1*(1-a0) + ff*a0*(1-a1)) * (t1v gt tq)
+    let cand = (rr*a1*(1-a0) + ff*a0*(1-a1)) * (t1v gt tf)
     let tc = t0v + (hv - v0)*(t1v - t0v)/(v1 - v0 + 1 - cand)
     let tl = vecmin(tc*cand + 1 - cand)
+    * tlo: first opening of $ln after tl; before the next phase is 100 ns old it is a glitch
+    let cand = (ff*a1*(1-a0) + rr*a0*(1-a1)) * (t1v gt tl)
+    let tc = t0v + (hv - v0)*(t1v - t0v)/(v1 - v0 + 1 - cand)
+    let tlo = vecmin(tc*cand + 1 - cand)
+    if tl < 0.9 & tlo < tr + 100n
+      let glitch = glitch + 1
+      echo "gap $&k: $ln closes and opens again within the gap"
+    end
     * tlf: first crossing of $ln through VDDD/2 after tg (1 s if none)
     let sv = v($ln)
     let sb = sv gt hv
@@ -280,6 +311,13 @@ while k < 8
   end
   if tmin - tq < mrg
     let mrg = tmin - tq
+  end
+  * the decimator's flip-flop (sampling DOUT on DCLK's fall) holds this gap's bit 20 ns later
+  let tsm = tdkf + 20n
+  meas tran dqv find v(dq) at=$&tsm
+  meas tran qv find v(q) at=$&tsm
+  if (dqv gt hv) ne (qv gt hv)
+    let decerr = decerr + 1
   end
   let gns = g*1e9
   let dkns = (tdk - tf)*1e9
@@ -311,13 +349,18 @@ else
   let margin_ns = mrg*1e9
   let strobe_in_gap = sig
 end
+if glitch > 0
+  let margin_ns = -1
+end
+let dac_glitches = glitch
+let decim_sample_errors = decerr
 let dclk_after_fall_ns = tdc*1e9
 let line_fall_lag_ns = lag*1e9
 let i_vddd_clkgen_ua = ick*1e6
 let i_vddd_comparator_ua = icmp*1e6
 let i_vddd_dacdrv_ua = idd*1e6
 let i_vdda_comparator_ua = icma*1e6
-print nonoverlap_ns early_ns margin_ns strobe_in_gap
+print nonoverlap_ns early_ns margin_ns strobe_in_gap dac_glitches decim_sample_errors
 print dclk_after_fall_ns line_fall_lag_ns
 print i_vddd_clkgen_ua i_vddd_comparator_ua i_vddd_dacdrv_ua i_vdda_comparator_ua
 .endc

@@ -83,23 +83,5 @@ XSB23N CB2T PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps
 XSB23P CB2T PH1_B VOCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ TG p-half, 2x n: conducts at ~0.6 V, balances injection
 XSB24N CB2B PH1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ TG n-half, minimum: the CMFB settles over many phases
 XSB24P CB2B PH1_B VBN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ TG p-half, 2x n: conducts at ~0.6 V, balances injection
-* ---- estimated wire loads ----
-XCW1 TAIL VSS cparasitic c=10f
-XCW2 F1 VSS cparasitic c=10f
-XCW3 F2 VSS cparasitic c=10f
-XCW4 G1 VSS cparasitic c=2f
-XCW5 G2 VSS cparasitic c=2f
-XCW6 P1 VSS cparasitic c=2f
-XCW7 P2 VSS cparasitic c=2f
-XCW8 VBN VSS cparasitic c=10f
-XCW9 NB2 VSS cparasitic c=2f
-XCW10 CMFB VSS cparasitic c=10f
-XCW11 OUTP VSS cparasitic c=10f
-XCW12 OUTN VSS cparasitic c=10f
-XCW13 AT1 VSS cparasitic c=2f
-XCW14 AT2 VSS cparasitic c=2f
-XCW15 AD1 VSS cparasitic c=2f
-XCW16 AD2 VSS cparasitic c=2f
-XCW17 PB0 VSS cparasitic c=2f
-XCW18 PB1 VSS cparasitic c=2f
+* (drawn: its wire loads come from the extracted layout, layout/ota1_part.py)
 .ends ota1

@@ -2,7 +2,10 @@
 * folded cascode, gain-boosted NMOS cascodes, switched-capacitor CMFB) scaled to 0.3x for
 * Cf2 = 2 pF and ~1 pF effective load.
 * Currents at tt (IBP = 5 uA sunk by the bias block): tail 30 uA, PMOS top sources 2 x 15 uA,
-* VBN replica 3.75 uA, boost amplifiers 2 x 2.5 uA: ~74 uA from VDDA.
+* VBN replica 3.75 uA, boost amplifiers 2 x 2.5 uA: 73.6 uA from VDDA (benches/ota_ac.sp, tt).
+* Sizes of 23 Dec follow ota1's (review L4): second-integrator loop gain >= 64 dB at every corner
+* (benches/loop2.sp; was 51.6 dB at fast, 55.5 dB at slow with the old bench), A0 72.0 dB at
+* slow/125 C balanced (benches/ota_ac.sp).
 * Polarity: OUTP - OUTN = +A (INP - INN). The integrator joins CMFB to CMCTL.
 .subckt ota2 VDDA VSS INP INN OUTP OUTN IBP VCASN VCASP VOCM PH1 PH1_B PH2 PH2_B CMFB CMCTL
 * ---- current input and PMOS mirrors (unit 8u/2u = 5 uA; L=2u for matching and ro) ----
@@ -12,35 +15,35 @@ XMT TAIL IBP VDDA VDDA sg13_lv_pmos w=48u l=2u ng=6 as=9.28p ad=6.96p ps=66.32u 
 * ---- input pair (interdigitated in layout), bulk at the common source (own n-well) ----
 XM1 F1 INP TAIL TAIL sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 32u/0.5u at ota1's density (gm/Id ~18); WL=16 um2 (I2 offset is noise-shaped)
 XM2 F2 INN TAIL TAIL sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ matched half of the pair
-* ---- NMOS bottom sources, 30 uA a side: 7/8 fixed at VBN, 1/8 on CMCTL ----
-XMN1A F1 VBN VSS VSS sg13_lv_nmos w=21u l=2u ng=7 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ fixed 7/8: W/L=40 for Vdsat ~0.15 V; L=2u for ro; WL=160 um2 (both parts) for offset (gm_n ~ 1.5 gm1)
-XMN1B F1 CMCTL VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ CMFB-controlled 1/8: range for the CM error, small CMCTL gate load
-XMN2A F2 VBN VSS VSS sg13_lv_nmos w=21u l=2u ng=7 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ fixed 7/8, side 2
-XMN2B F2 CMCTL VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ CMFB-controlled 1/8, side 2
+* ---- NMOS bottom sources, 30 uA a side: 7/8 fixed at VBN, 1/8 on CMCTL (L=4u for gain) ----
+XMN1A F1 VBN VSS VSS sg13_lv_nmos w=21u l=4u ng=7 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ fixed 7/8: L=4u, W/L=5.25 (was 21u/2u), as ota1: gds halved for A0 (loop gain was 52-57 dB at fast), gm_n ~0.9 gm1
+XMN1B F1 CMCTL VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ CMFB-controlled 1/8 at XMN1A's L and density
+XMN2A F2 VBN VSS VSS sg13_lv_nmos w=21u l=4u ng=7 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ fixed 7/8, side 2 (as XMN1A)
+XMN2B F2 CMCTL VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ CMFB-controlled 1/8, side 2
 * ---- NMOS cascodes, gain-boosted: the kit's NMOS has a low Early voltage (gm/gds ~20-30) ----
-XMC1 OUTN G1 F1 VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ cascode, 15 uA, W/L=40: Vdsat ~0.13 V for the low swing; short L keeps G1 light
-XMC2 OUTP G2 F2 VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ cascode, side 2
+XMC1 OUTN G1 F1 VSS sg13_lv_nmos w=18u l=1u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ cascode, 15 uA, 18u/1u (ota1's density, was 6u/0.5u): gm*ro ~18-29; low Vgs leaves the aux input its Vsd
+XMC2 OUTP G2 F2 VSS sg13_lv_nmos w=18u l=1u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ cascode, side 2
 * ---- PMOS top sources and cascodes (15 uA = tail/2: equal slew both ways) ----
-XMP1 P1 IBP VDDA VDDA sg13_lv_pmos w=24u l=2u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ top source, 5 units (3 for ota2), W/L=40 (Vdsat ~0.18 V), L=2u: ro for A0
-XMP2 P2 IBP VDDA VDDA sg13_lv_pmos w=24u l=2u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ top source, side 2
-XMPC1 OUTN VCASP P1 VDDA sg13_lv_pmos w=24u l=1u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ PMOS cascode, W/L=80 and L=1u: low Vdsat, gm*ro ~90
-XMPC2 OUTP VCASP P2 VDDA sg13_lv_pmos w=24u l=1u ng=3 as=4.64p ad=4.64p ps=33.16u pd=33.16u $ PMOS cascode, side 2
+XMP1 P1 IBP VDDA VDDA sg13_lv_pmos w=48u l=4u ng=6 as=9.28p ad=6.96p ps=66.32u pd=49.74u $ top source, 3 units: W/L=12 (the diode's density) at L=4u (was 2u): ro for A0
+XMP2 P2 IBP VDDA VDDA sg13_lv_pmos w=48u l=4u ng=6 as=9.28p ad=6.96p ps=66.32u pd=49.74u $ top source, side 2
+XMPC1 OUTN VCASP P1 VDDA sg13_lv_pmos w=36u l=1.5u ng=4 as=7.83p ad=5.22p ps=55.74u pd=37.16u $ PMOS cascode, W/L=24 at L=1.5u (was 24u/1u): ro for A0; Vsg keeps the top source ~65 mV over Vdsat at slow/125 C
+XMPC2 OUTP VCASP P2 VDDA sg13_lv_pmos w=36u l=1.5u ng=4 as=7.83p ad=5.22p ps=55.74u pd=37.16u $ PMOS cascode, side 2
 * ---- VBN replica of one bottom side at 1/16 (1/8 for ota2): 3.75 uA; NB2 = the folding-node target ----
 XMB1 PB1 IBP VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ replica current 3.75 uA at the mirrors' density
 XMB1C VBN VCASP PB1 VDDA sg13_lv_pmos w=6u l=1u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ cascode at the top cascodes' density
-XMB2C VBN VCASN NB2 VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ replica cascode at XMC1/2's density: NB2 = VCASN - Vgs(cascode)
-XMB2 NB2 VBN VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ replica bottom at the bottom sources' density
+XMB2C VBN VCASN NB2 VSS sg13_lv_nmos w=3.6u l=1u ng=1 as=1.044p ad=1.044p ps=7.78u pd=7.78u $ replica cascode 3.6u/1u (ota1's 6u/1u scaled to 3.75 uA): NB2, the folding-node target, just under VBN, above the bottom sources' Vdsat
+XMB2 NB2 VBN VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ replica bottom at the bottom sources' density and L
 * ---- boost amplifiers: hold F1, F2 at NB2 by driving the cascode gates (regulated cascode) ----
 XMAT1 AT1 IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ aux tail 2.5 uA: aux UGF ~50 MHz on G1, above the loop crossover
-XMA11 G1 F1 AT1 AT1 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F1 (~0.2 V: PMOS); W/L=0.5: Vsg(aux) > Vgs(cascode) + Vdsat; L=4u for aux gain
-XMA12 AD1 NB2 AT1 AT1 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
-XMAL11 AD1 AD1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror diode, L=4u for the aux gain (~20)
-XMAL12 G1 AD1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror output: G1 falls as F1 rises
+XMA11 G1 F1 AT1 AT1 sg13_lv_pmos w=1.8u l=4u ng=1 as=0.522p ad=0.522p ps=4.18u pd=4.18u $ aux input at F1: 1.8u/4u (ota1's density at half the current): Vsg(aux) > Vgs(cascode) + Vdsat(aux); L=4u for aux gain
+XMA12 AD1 NB2 AT1 AT1 sg13_lv_pmos w=1.8u l=4u ng=1 as=0.522p ad=0.522p ps=4.18u pd=4.18u $ aux reference input at NB2, as XMA11
+XMAL11 AD1 AD1 VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ aux mirror diode 2.4u/4u (ota1 4u/4u density at 0.6x the current): W/L 0.6 keeps its gm (noise) low
+XMAL12 G1 AD1 VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ aux mirror output: G1 falls as F1 rises; as XMAL11
 XMAT2 AT2 IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ aux tail 2.5 uA: aux UGF ~50 MHz on G2, above the loop crossover
-XMA21 G2 F2 AT2 AT2 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F2 (~0.2 V: PMOS); W/L=0.5: Vsg(aux) > Vgs(cascode) + Vdsat; L=4u for aux gain
-XMA22 AD2 NB2 AT2 AT2 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
-XMAL21 AD2 AD2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror diode, L=4u for the aux gain (~20)
-XMAL22 G2 AD2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror output: G2 falls as F2 rises
+XMA21 G2 F2 AT2 AT2 sg13_lv_pmos w=1.8u l=4u ng=1 as=0.522p ad=0.522p ps=4.18u pd=4.18u $ aux input at F2, as XMA11
+XMA22 AD2 NB2 AT2 AT2 sg13_lv_pmos w=1.8u l=4u ng=1 as=0.522p ad=0.522p ps=4.18u pd=4.18u $ aux reference input at NB2, as XMA12
+XMAL21 AD2 AD2 VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ aux mirror diode, as XMAL11
+XMAL22 G2 AD2 VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ aux mirror output: G2 falls as F2 rises; as XMAL12
 * ---- switched-capacitor CMFB -------------------------------------------------------------
 XCC1 OUTP CMFB cap_cmim w=10u l=10u $ Cc 0.15 pF: senses the output CM, > CMCTL's gate load
 XCC2 OUTN CMFB cap_cmim w=10u l=10u $ Cc, side 2

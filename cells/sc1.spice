@@ -8,11 +8,20 @@
 * REFP and REFN exchanged. Transfers: dX1 = (C1/Cf1) U - (Cd1/Cf1) Vref (Y(n-1)+Y(n-2)),
 * C1/Cf1 = 5p/25p = a1 = 0.2, Cd1/Cf1 = 2.5p/25p = b1/2 = 0.1.
 * Capacitors: all ratio-setting ones from one 1.25 pF unit (28.8 um square); top plate (PLUS) on the
-* summing-node side, bottom plate on the driven side.
+* summing-node side, bottom plate on the driven side, except the floating DAC capacitor Cd1 (pairs).
 * Switch sizes set by R_on at slow (ss, 1.14 V, -40 C) with body effect, benches/switches.sp:
 *  NMOS 4u/0.13 at 0.3 V ~0.5 kohm; REFN NMOS 2u/0.13 at 0.05 V ~0.4 kohm;
 *  TG N 8u/0.35 + P 4u/0.13 at 0.05..0.55 V <= ~0.9 kohm (the N half carries it at slow; the
 *  0.35 um NMOS has a lower threshold than 0.13 um in this kit).
+* Plate parasitics (design review L1): the kit's cap_cmim model carries none. Each unit's bottom
+* plate (MINUS, the Metal5 plate, which alone sees the substrate) carries, in the extraction of the
+* drawn sc1 (layout/int1.py; the schematic's cparasitic loads were removed once it was drawn):
+* C = 7.136 aF/um2 * (w+1.2)^2 +
+* 27.527 aF/um * 4(w+1.2), from the kit's Magic extraction rules (metal5 to substrate, the
+* `defaultoverlap`/`defaultsideoverlap` figures of its extract tech file) over the PCell's Metal5
+* plate, which encloses the MIM by 0.6 um (Mim_c): 9.73 fF for a 28.8 um unit, 2.97 fF for 12.9 um,
+* 1.89 fF for 9.1 um, 2.12 fF for 9.98 um. Units whose bottom plate is VSS (decoupling) need none.
+* Floating branches are anti-parallel unit pairs, so their two plates carry equal parasitics.
 .subckt sc1 VDDA VSS INP INN REFP REFN VCM VGP VGN OUTP OUTN PH1 PH1_B PH1E PH1E_B PH2 PH2_B PH2E PH2E_B DP1 DP1_B DN1 DN1_B DP2 DP2_B DN2 DN2_B
 
 * ---- input branch, P side
@@ -25,8 +34,6 @@ XC1AP1 rap lap cap_cmim w=28.8u l=28.8u ; C1 = 4 x 1.25 pF = 5 pF: kT/C budget (
 XC1AP2 rap lap cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1AP3 rap lap cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1AP4 rap lap cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWLAP lap VSS cparasitic c=30f ; wire and bottom-plate load of a 5 pF plate
-XCWRAP rap VSS cparasitic c=20f ; wire load of the top-plate node
 * capacitor B: samples in phase 2, transfers in phase 1
 XNINBP lbp PH2 INP VSS sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u ; TG N half 8u/0.35: ~0.86 kohm at 0.55 V slow/-40 C; with the 1 kohm source and VCM switch tau ~12 ns <= 15 ns on 5 pF
 XPINBP lbp PH2_B INP VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; TG P half 4u/0.13: helps above mid-rail at tt/fast; small to limit injection
@@ -36,8 +43,6 @@ XC1BP1 rbp lbp cap_cmim w=28.8u l=28.8u ; C1 = 4 x 1.25 pF = 5 pF, as capacitor 
 XC1BP2 rbp lbp cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1BP3 rbp lbp cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1BP4 rbp lbp cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWLBP lbp VSS cparasitic c=30f ; wire and bottom-plate load of a 5 pF plate
-XCWRBP rbp VSS cparasitic c=20f ; wire load of the top-plate node
 
 * ---- input branch, N side
 * capacitor A: samples in phase 1, transfers in phase 2
@@ -49,8 +54,6 @@ XC1AN1 ran lan cap_cmim w=28.8u l=28.8u ; C1 = 4 x 1.25 pF = 5 pF: kT/C budget (
 XC1AN2 ran lan cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1AN3 ran lan cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1AN4 ran lan cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWLAN lan VSS cparasitic c=30f ; wire and bottom-plate load of a 5 pF plate
-XCWRAN ran VSS cparasitic c=20f ; wire load of the top-plate node
 * capacitor B: samples in phase 2, transfers in phase 1
 XNINBN lbn PH2 INN VSS sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u ; TG N half 8u/0.35: ~0.86 kohm at 0.55 V slow/-40 C; with the 1 kohm source and VCM switch tau ~12 ns <= 15 ns on 5 pF
 XPINBN lbn PH2_B INN VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; TG P half 4u/0.13: helps above mid-rail at tt/fast; small to limit injection
@@ -60,8 +63,6 @@ XC1BN1 rbn lbn cap_cmim w=28.8u l=28.8u ; C1 = 4 x 1.25 pF = 5 pF, as capacitor 
 XC1BN2 rbn lbn cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1BN3 rbn lbn cap_cmim w=28.8u l=28.8u ; unit, as above
 XC1BN4 rbn lbn cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWLBN lbn VSS cparasitic c=30f ; wire and bottom-plate load of a 5 pF plate
-XCWRBN rbn VSS cparasitic c=20f ; wire load of the top-plate node
 
 * ---- left-plate shorts in the transfer phase (reject the input common mode)
 XMSHA lap PH2 lan VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; 4u/0.13: ~0.5 kohm at ~0.3 V (input common mode); in the differential transfer path with both VG switches
@@ -76,10 +77,8 @@ XNDRPBP dbp DP2 REFP VSS sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.
 XPDRPBP dbp DP2_B REFP VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; REFP TG P half 4u/0.13: adds conductance at tt/fast; small for injection
 XMDRNBP dbp DN2 REFN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFN at 0.05 V: 2u/0.13 gives ~0.4 kohm at slow/-40 C, well inside the 1.5 kohm path
 XMDVGBP dbp PH1 VGP VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; 4u/0.13: ~0.5 kohm at 0.3 V slow/-40 C; in series with the reference switch, <= 1.5 kohm
-XCDP1 dap dbp cap_cmim w=28.8u l=28.8u ; Cd1 = 2 x 1.25 pF = 2.5 pF = b1/2 * Cf1
-XCDP2 dap dbp cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWDAP dap VSS cparasitic c=20f ; wire and plate load of a 2.5 pF plate
-XCWDBP dbp VSS cparasitic c=20f ; wire and plate load of a 2.5 pF plate
+XCDP1 dap dbp cap_cmim w=28.8u l=28.8u ; Cd1 = 2 x 1.25 pF = 2.5 pF = b1/2 * Cf1, an anti-parallel pair with the next unit (L1)
+XCDP2 dbp dap cap_cmim w=28.8u l=28.8u ; unit turned the other way: each plate carries one top and one bottom plate (design review L1)
 
 * ---- floating bilinear DAC, N side (on DP: REFN, on DN: REFP)
 XNDRPAN dan DN1 REFP VSS sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u ; REFP TG N half 8u/0.35: ~0.86 kohm at 0.55 V slow/-40 C; with the VG switch ~1.4 kohm * 2.5 pF ~3.4 ns <= 4 ns
@@ -90,10 +89,8 @@ XNDRPBN dbn DN2 REFP VSS sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.
 XPDRPBN dbn DN2_B REFP VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; REFP TG P half 4u/0.13: adds conductance at tt/fast; small for injection
 XMDRNBN dbn DP2 REFN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFN at 0.05 V: 2u/0.13 gives ~0.4 kohm at slow/-40 C, well inside the 1.5 kohm path
 XMDVGBN dbn PH1 VGN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; 4u/0.13: ~0.5 kohm at 0.3 V slow/-40 C; in series with the reference switch, <= 1.5 kohm
-XCDN1 dan dbn cap_cmim w=28.8u l=28.8u ; Cd1 = 2 x 1.25 pF = 2.5 pF = b1/2 * Cf1
-XCDN2 dan dbn cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWDAN dan VSS cparasitic c=20f ; wire and plate load of a 2.5 pF plate
-XCWDBN dbn VSS cparasitic c=20f ; wire and plate load of a 2.5 pF plate
+XCDN1 dan dbn cap_cmim w=28.8u l=28.8u ; Cd1 = 2 x 1.25 pF = 2.5 pF = b1/2 * Cf1, an anti-parallel pair with the next unit (L1)
+XCDN2 dbn dan cap_cmim w=28.8u l=28.8u ; unit turned the other way: each plate carries one top and one bottom plate (design review L1)
 
 * ---- feedback capacitors (top plate on the summing node, bottom plate driven by the OTA)
 XCFP1 VGP OUTP cap_cmim w=28.8u l=28.8u ; Cf1 = 20 x 1.25 pF = 25 pF = C1/a1
@@ -136,8 +133,6 @@ XCFN17 VGN OUTN cap_cmim w=28.8u l=28.8u ; unit, as above
 XCFN18 VGN OUTN cap_cmim w=28.8u l=28.8u ; unit, as above
 XCFN19 VGN OUTN cap_cmim w=28.8u l=28.8u ; unit, as above
 XCFN20 VGN OUTN cap_cmim w=28.8u l=28.8u ; unit, as above
-XCWVGP VGP VSS cparasitic c=30f ; summing-node wiring across the capacitor array
-XCWVGN VGN VSS cparasitic c=30f ; summing-node wiring across the capacitor array
 
 * ---- on-chip decoupling: 20 pF each (60 pF <= 100 pF); 100 ohm * 20 pF = 2 ns, 0.01% in ~19 ns
 XCDECREFP1 REFP VSS cap_cmim w=57.7u l=57.7u ; 4 x 5 pF = 20 pF: ~1.25 pC per phase dips it ~60 mV, refilled through the 100 ohm feed

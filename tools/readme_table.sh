@@ -21,6 +21,21 @@ end='<!-- end of results table -->'
   echo "model; \"Where\" is the corner of the worst value."
   echo
   cat "$table"
+  echo
+  echo "Whole-modulator runs of that sign-off (the dc bench), wall time of each from its deck's and"
+  echo "its log's times in the run's folder, all run at once on the machine's cores:"
+  echo
+  echo "| dc run | minutes |"
+  echo "|---|---|"
+  dcdir=$(dirname "$table")/dc
+  n=0
+  for d in "$dcdir"/*/; do
+    [ -f "$d/run.sp" ] && [ -f "$d/run.log" ] || continue
+    s=$(stat -c %Y "$d/run.sp"); e=$(stat -c %Y "$d/run.log")
+    echo "| $(basename "$d") | $(( (e - s + 30) / 60 )) |"
+    n=$((n + 1))
+  done
+  [ "$n" -gt 0 ] || { echo "readme_table: no dc runs under $dcdir" >&2; exit 1; }
   awk -v e="$end" '$0 == e { on = 1 } on { print }' README.md
 } > README.md.new
 mv README.md.new README.md

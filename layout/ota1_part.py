@@ -1,0 +1,291 @@
+# ota1 drawn from the kit's PCells (IHP SG13G2, KLayout).
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/ota1_part.py
+# writes build/gds/ota1.gds and doc/ota1_layout.png. layout/int1.py imports draw_ota1(ly).
+#
+# Plan: rows of devices, each device split into units (one PCell each) placed side by side with
+# their Activ bottoms on the row's line; matched pairs interleaved unit by unit in a common-centroid
+# order (ABBA...), one dummy (all terminals on the bulk) at each end of a matched row. Every
+# source/drain strip and every gate (a poly strip over the fingers, contacted at the unit's left)
+# climbs on Metal2 into the channel above its row, where each net has one Metal3 track. Nets that
+# leave a channel (and every port) get a vertical Metal4 trunk to the right of the rows; the
+# capacitors stand in a column right of the trunks and reach them on Metal5. Every port's trunk
+# runs to the top edge, where it is labelled on Metal4. Sizes (w, l, ng) are read from
+# cells/ota1.spice each run; placement follows each PCell's own Activ box.
+import os
+import sys
+
+import klayout.db as db
+
+
+def draw_ota1(ly, spice=None):
+    """Draw ota1 into layout ly (technology sg13g2) and return its top cell 'ota1'."""
+    here = os.path.dirname(os.path.abspath(__file__)) if '__file__' in globals() else 'layout'
+    spice = spice or os.path.join(here, '..', 'cells', 'ota1.spice')
+    if db.Library.library_by_name('SG13_dev') is None:      # the kit's PCells, once
+        kp = os.path.join(os.environ['KLAYOUT_PATH'].split(':')[0], 'python')
+        sys.path += [kp, os.path.join(kp, 'pycell4klayout-api', 'source', 'python')]
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    if not ly.technology_name:
+        ly.technology_name = 'sg13g2'
+
+    # ---- the netlist: ports and X lines of .subckt ota1 ----
+    def si(v):  # '16u' -> 16.0 (um); a bare number is in metres
+        mult = {'u': 1.0, 'n': 1e-3, 'p': 1e-6, 'm': 1e3}
+        return float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e6
+    ports, dev, lines = [], {}, []
+    for line in open(spice):                               # '+' lines continue the last one
+        line = line.split('$')[0]
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        t = line.split()
+        if t and t[0].lower() == '.subckt':
+            ports = t[2:]
+        elif t and t[0][0] in 'Xx':
+            pos = [x for x in t[1:] if '=' not in x]
+            kv = dict(x.split('=', 1) for x in t[1:] if '=' in x)
+            if pos[-1] == 'cparasitic':
+                continue                                    # wire loads: not drawn
+            d = {'nodes': pos[:-1], 'model': pos[-1]}
+            d.update({k: si(kv[k]) for k in ('w', 'l') if k in kv})
+            d['ng'] = int(kv.get('ng', '1'))
+            dev[t[0]] = d
+
+    top = ly.create_cell('ota1')
+    lay = {n: ly.layer(a, b) for n, (a, b) in dict(
+        act=(1, 0), gp=(5, 0), cnt=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
+        m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
+        psd=(14, 0), nw=(31, 0), m4pin=(50, 2), m4txt=(50, 25)).items()}
+
+    def box(layer, x0, y0, x1, y1):
+        top.shapes(lay[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def um(x):  # PCell parameter string, 5 nm grid
+        return ('%.3f' % (round(x * 200) / 200)).rstrip('0').rstrip('.') + 'u'
+
+    def place(pcell, params, x, y):
+        c = ly.create_cell(pcell, 'SG13_dev', params)
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, y)))
+        return c
+
+    def wd(net):  # Metal3 track and Metal4 trunk width: supplies wider
+        return 0.8 if net in ('VDDA', 'VSS') else 0.3
+
+    def via(layer, x, y, s=0.19):
+        box(layer, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+
+    # ---- one unit: a PCell MOS, its gate strip and contact, and its climbing terminals ----
+    def unit(kind, wf, l, nf, fl, y0, s, d, g, stubs):
+        """Footprint left at fl, Activ bottom at y0; returns the footprint's right edge and top."""
+        wf = round(wf, 2) if wf < 0.3 else round(wf * 200) / 200  # a thin finger on 10 nm (trap)
+        c = ly.create_cell(kind, 'SG13_dev', {'w': um(wf * nf), 'l': um(l), 'ng': str(nf)})
+        a = c.dbbox_per_layer(lay['act'])
+        strips = sorted({round(sh.shape().dbox.center().x - a.left, 3)
+                         for sh in c.begin_shapes_rec(lay['m1'])
+                         if sh.shape().dbox.height() > 0.8 * a.height()})
+        polys = sorted({(round(sh.shape().dbox.left - a.left, 3), round(sh.shape().dbox.right - a.left, 3))
+                        for sh in c.begin_shapes_rec(lay['gp'])})
+        pc = (polys[0][0] + polys[0][1]) / 2
+        on_top = min(abs(pc - x) for x in strips) >= 0.42  # gate contact over the first finger
+        al = fl + (0.25 if on_top else 0.85)               # Activ left
+        dx, dy = al - a.left, y0 - a.bottom
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(dx, dy)))
+        at, ar = a.top + dy, a.right + dx
+        for k, xs in enumerate(strips):                    # S D S D ...: via1 near the top
+            x, yv = xs + al, at - 0.2
+            box('m1', x - 0.145, yv - 0.145, x + 0.145, yv + 0.145)
+            via('v1', x, yv)
+            stubs.append((s if k % 2 == 0 else d, x, yv - 0.145))
+        xg = al + pc if on_top else fl + 0.3               # else left of the Activ
+        box('gp', min(xg - 0.18, al + polys[0][0]), at + 0.1, al + polys[-1][1], at + 0.56)
+        via('cnt', xg, at + 0.38, 0.16)
+        box('m1', xg - 0.15, at + 0.25, xg + 0.15, at + 0.65)
+        via('v1', xg, at + 0.45)
+        stubs.append((g, xg, at + 0.305))
+        return ar + (0.25 if on_top else 0.7), at + 0.65
+
+    # ---- the rows (bottom to top), each a list of segments (kind, bulk net, items, dummies) ----
+    # A segment has its own tap strip (and n-well); dummies: one at each end, all on the bulk.
+    # An item is a device name; (name, k, K), its k-th part of K (fingers shared out); (A, B), a
+    # pair interleaved in common-centroid order (ABBA...); (A, B, h, k), row h of k rows of such a
+    # pair, A and B swapped in every other row (common centroid over the rows); (A, B, h) is k = 2.
+    sw = ['XSA%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)] + \
+         ['XSB%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)]
+    rows = [
+        [('nmos', 'VSS', [n + 'N' for n in sw], False),                   # CMFB switches
+         ('pmos', 'VDDA', [n + 'P' for n in sw], False)],
+        [('nmos', 'VSS', [('XMC1', 'XMC2'), 'XMB2C'], True),                # cascodes
+         ('nmos', 'VSS', ['XMAL11', 'XMAL12', 'XMAL22', 'XMAL21'], True)],  # boost mirrors
+        [('nmos', 'VSS', [('XMN1A', 'XMN2A', 0), ('XMN1B', 'XMN2B', 0)], True)],  # bottom
+        [('nmos', 'VSS', [('XMN1A', 'XMN2A', 1), ('XMN1B', 'XMN2B', 1), 'XMB2'], True)],
+        [('pmos', 'TAIL', [('XM1', 'XM2')], True),                         # input pair
+         ('pmos', 'AT1', ['XMA11', 'XMA12'], True), ('pmos', 'AT2', ['XMA22', 'XMA21'], True)],
+        [('pmos', 'VDDA', [('XMPC1', 'XMPC2'), 'XMB0C', 'XMB1C'], True)],   # top cascodes
+    ] + [[('pmos', 'VDDA', [('XMP1', 'XMP2', h, 4), ('XMT', h, 4), m], True)]  # top sources
+         for h, m in enumerate(('XMB0', 'XMB1', 'XMAT1', 'XMAT2'))]
+
+    def units_of(item):
+        """[(device, fingers)] in placement order."""
+        if isinstance(item, str):
+            return [(item, dev[item]['ng'])]
+        if isinstance(item[1], int):                       # a part of one device
+            name, k, parts = item
+            ng = dev[name]['ng']
+            return [(name, ng // parts + (1 if k < ng % parts else 0))]
+        a, b = item[:2]
+        h = item[2] if len(item) > 2 else 0                # row h of k
+        k = item[3] if len(item) > 3 else (2 if len(item) > 2 else 1)
+        ng = dev[a]['ng']
+        if dev[b]['ng'] != ng:                             # unequal: side by side, in row 0
+            return [(a, ng), (b, dev[b]['ng'])] if h == 0 else []
+        uf = 2 if ng % (4 * k) == 0 else 1                 # 2-finger units if even counts a row
+        n = ng // uf // k + (1 if h < ng // uf % k else 0)
+        if h % 2:                                          # every other row mirrored
+            a, b = b, a
+        out = []
+        for i in range(n):
+            out += [(a, uf), (b, uf)] if i % 2 == 0 else [(b, uf), (a, uf)]
+        return out
+
+    channels = []          # per row: ({net: track y}, [nets], [(net, stub x, stub bottom y)])
+    y = 0.0
+    xmax = 0.0
+    for segs in rows:
+        y0 = y + 2.0                                       # room for the tap strip below
+        stubs, rtop, x = [], y0, 0.0
+        for kind, bulk, items, dummies in segs:
+            sx0 = x
+            x = sx0 + 0.9
+            seq = [u for it in items for u in units_of(it)]
+            first, last = dev[seq[0][0]], dev[seq[-1][0]]
+            if dummies:
+                seq = [('DUMMY', first)] + seq + [('DUMMY', last)]
+            for name, nf in seq:
+                if name == 'DUMMY':
+                    d = nf
+                    x, t = unit(kind, d['w'] / d['ng'], d['l'], 1, x, y0, bulk, bulk, bulk, stubs)
+                else:
+                    d = dev[name]
+                    dn, gn, sn, bn = d['nodes']
+                    assert d['model'].endswith(kind) and bn == bulk, (name, bulk)
+                    x, t = unit(kind, d['w'] / d['ng'], d['l'], nf, x, y0, sn, dn, gn, stubs)
+                rtop = max(rtop, t)
+            sx1 = x - 0.2
+            place('ntap1' if kind == 'pmos' else 'ptap1', {'w': um(sx1 - sx0), 'l': '1u'},
+                  sx0, y0 - 1.8)                           # tap strip under the segment
+            via('v1', sx0 + 0.45, y0 - 1.3)
+            stubs.append((bulk, sx0 + 0.45, y0 - 1.3 - 0.145))
+            if kind == 'pmos':                             # one well; p+ over all gate strips
+                box('nw', sx0 - 0.4, y0 - 2.2, sx1 + 0.4, rtop + 0.4)
+                box('psd', sx0 + 0.9, y0 - 0.3, sx1, rtop)
+            x = sx1 + 4.0                                  # n-buried layers 3.2 um apart
+        xmax = max(xmax, x)
+        nets = []
+        for n, _, _ in stubs:
+            if n not in nets:
+                nets.append(n)
+        tracks, ty = {}, rtop + 1.0 - 0.7
+        for i, n in enumerate(nets):                       # supplies wider
+            ty += 0.4 + (wd(n) + wd(nets[i - 1] if i else n)) / 2
+            tracks[n] = ty
+        channels.append((tracks, nets, stubs))
+        y = ty + 1.2
+
+    # ---- trunks: nets in more than one channel, nets of the capacitors, and every port ----
+    caps = [n for n in dev if dev[n]['model'] == 'cap_cmim']
+    count = {}
+    for _, nets, _ in channels:
+        for n in nets:
+            count[n] = count.get(n, 0) + 1
+    for n in caps:
+        for net in dev[n]['nodes']:
+            count[net] = count.get(net, 0) + 2
+    trunk_nets = [n for n in ports if n in count] + \
+                 sorted(n for n in count if count[n] > 1 and n not in ports)
+    sx = {n: sorted(x for _, _, st in channels for m, x, _ in st if m == n) for n in trunk_nets}
+    key = {n: sx[n][len(sx[n]) // 2] for n in trunk_nets}   # each near the middle of its stubs,
+    for a, b in (('INP', 'INN'), ('F1', 'F2'), ('G1', 'G2'), ('P1', 'P2'), ('OUTN', 'OUTP'),
+                 ('AT1', 'AT2'), ('AD1', 'AD2')):           # the two sides' trunks side by side
+        if a in key and b in key:
+            key[a] = key[b] = (key[a] + key[b]) / 2
+    xt, xl, lw = {}, -1e9, 0.3
+    for n in sorted(trunk_nets, key=lambda m: (key[m], m)):
+        xt[n] = xl = max(round(sx[n][len(sx[n]) // 2], 2) + 0.5, xl + 1.3 + (lw + wd(n)) / 2)
+        lw = wd(n)
+    span = {n: [] for n in trunk_nets}
+
+    for tracks, nets, stubs in channels:
+        xs = {n: [] for n in nets}
+        for n, x, y0 in stubs:                             # Metal2 up to the net's track
+            box('m2', x - 0.1, y0, x + 0.1, tracks[n] + 0.145)
+            via('v2', x, tracks[n])
+            xs[n].append(x)
+        for n in nets:
+            x0, x1 = min(xs[n]), max(xs[n])
+            if n in xt:
+                x0, x1 = min(x0, xt[n]), max(x1, xt[n])
+                via('v3', xt[n], tracks[n])
+                span[n].append(tracks[n])
+            x1 = max(x1, x0 + 0.3)                         # Metal3 area >= 0.144 um2 (M3.d)
+            box('m3', x0 - 0.2, tracks[n] - wd(n) / 2, x1 + 0.2, tracks[n] + wd(n) / 2)
+
+    # ---- capacitors: a column right of the trunks; Metal5 to the trunks ----
+    xc = max(xmax, xl) + 6.0
+    yc = 1.0
+    for n in caps:
+        d = dev[n]
+        plus, minus = d['nodes']
+        c = place('cmim', {'w': um(d['w']), 'l': um(d['l'])}, xc, yc)
+        h = c.dbbox_per_layer(ly.layer(36, 0)).height()
+        yb, ytp = yc - 0.3, yc + h - 1.5                   # bottom and top plate wires
+        box('tm1', xc - 4.5, ytp - 1.0, xc + 1.0, ytp + 1.0)
+        box('tv1', xc - 3.71, ytp - 0.21, xc - 3.29, ytp + 0.21)
+        box('m5', xc - 4.3, ytp - 0.8, xc - 2.7, ytp + 0.8)
+        box('m5', xt[plus] - 0.25, ytp - 0.25, xc - 3.0, ytp + 0.25)
+        box('m5', xt[minus] - 0.25, yb - 0.25, xc, yb + 0.25)
+        for net, yy in ((plus, ytp), (minus, yb)):
+            via('v4', xt[net], yy)
+            span[net].append(yy)
+        yc += h + 4.0
+
+    # ---- trunks on Metal4; ports run to the top edge and are labelled there ----
+    ytop = max(y, yc) + 1.0
+    for n in trunk_nets:
+        y0, y1 = min(span[n]) - 0.2, max(span[n]) + 0.2
+        if n in ports:
+            y1 = ytop
+            box('m4pin', xt[n] - wd(n) / 2, ytop - 1.0, xt[n] + wd(n) / 2, ytop)
+            top.shapes(lay['m4txt']).insert(db.DText(n, db.DTrans(xt[n], ytop - 0.5)))
+        box('m4', xt[n] - wd(n) / 2, y0, xt[n] + wd(n) / 2, y1)
+    missing = [p for p in ports if p not in xt]
+    assert not missing, 'ports with no device: %s' % missing
+    return top
+
+
+if __name__ == '__main__':
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..')
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = 'sg13g2'
+    cell = draw_ota1(ly, os.path.join(root, 'cells', 'ota1.spice'))
+    os.makedirs(os.path.join(root, 'build', 'gds'), exist_ok=True)
+    gds = os.path.join(root, 'build', 'gds', 'ota1.gds')
+    cell.write(gds)
+    print('wrote', os.path.normpath(gds), 'bbox um', cell.dbbox())
+    try:                                                   # a small picture for the docs
+        import klayout.lay as lay
+        lv = lay.LayoutView()
+        lv.load_layout(gds)
+        lyp = os.path.join(os.environ['KLAYOUT_PATH'].split(':')[0], 'tech', 'sg13g2.lyp')
+        if os.path.exists(lyp):
+            lv.load_layer_props(lyp)
+        lv.max_hier()
+        lv.zoom_fit()
+        png = os.path.join(root, 'doc', 'ota1_layout.png')
+        bb = cell.dbbox()
+        lv.save_image(png, int(900 * bb.width() / bb.height()) + 40, 940)
+        print('wrote', os.path.normpath(png))
+    except Exception as e:                                 # the GDS is what matters
+        print('no picture:', e)

@@ -34,8 +34,17 @@ from the designers' run.
 
 ## Review of the first landing (L1 to L9)
 
-Rows for L1 and L3 to L9 come with their repairs (the next issue); L2 is answered here.
+Each finding's row names its fix and the run that shows it; runs are schematic `signoff sim` runs of
+2026-12-23 unless named otherwise (run F: the whole `.ci/run` on a clean clone that lands them).
 
 | finding | fix | run | result so far |
 |---|---|---|---|
-| L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow) |
+| L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing |
+| L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid), widened to 16 ns (four sources) with issue 5, after the settling bench stopped 9 ns after an edge at slow/125 C (notes/failures.md). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow) |
+| L3: the settling bench switched the DAC bit inside the ending phase | the bench's bit from a kit flip-flop (sg13g2_dfrbp_1) clocked by clkgen's DCLK, D changing mid-phase; breakpoints after each edge as the dc bench | `settling` at slow, -40 C and 125 C | before (bit from a pulse): 0.27% / 0.44%; after, schematic: 0.0165% / 0.092%; with sc1 extracted (ota1 schematic): 0.0147% / 0.0672%, against 0.1% |
+| L4: the loop benches printed a phase margin from any operating point | pm_dm_deg and pm_cm_deg read 0 (an echo names the failed condition) unless the output common mode is within 5 mV of VOCM, the output differential within 5 mV and the loop gain at 1 kHz (a0_dm_db, printed) >= 60 dB; the -35 mV differential at fast was the bench's (switch leakage through its 10 Mohm DC paths): a DC trim cancels it, and a 1 MH in series with each path keeps it off the loop above DC. OTA1 and OTA2 re-sized for gain (notes/failures.md) | `loop1`, `loop2` at tt, slow, fast (sc1 extracted in loop1) | loop1: PM DM 103.3 / 103.7 / 85.2 deg, CM 90.8 / 89.3 / 90.0 deg, A0 72.3 / 73.8 / 66.9 dB at tt / slow / fast, output CM within 0.24 mV, DM within 0.11 mV; loop2: DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7, A0 70.4 / 72.3 / 64.6 dB. Before the re-sizing, with the mended bench, ota2 read 56.9 dB at fast: it would have failed |
+| L5: the stale-bit margin could not go negative | margin = first closing of any DAC line after the ending phase falls, less the time Q is valid; a line that closes and opens again within the gap is counted (dac_glitches) and voids the margin | `timing` at slow and fast | schematic: margin 1.71 ns at slow, 1.34 ns at fast; dac_glitches 0 at both |
+| L6: DOUT and DCLK were internal nodes on the pins | kit buffers (sg13g2_buf_2) from Q to DOUT and from clkgen's DCK to DCLK inside `sdm` (top/sdm.spice) | `timing` with the buffers and the pins loaded as the decimator loads them (DOUT into a kit flip-flop's D sampled on DCLK's fall through an inverter, 20 fF of wire on each pin); decim_sample_errors counts gaps where that flip-flop does not hold the new bit | schematic: margin as L5 (1.71 / 1.34 ns), decim_sample_errors 0 at fast; the whole modulator with the buffers: dc at tt, +0.25 FS, err_fs 0.00024 (28 min alone) |
+| L7: thermal noise left too little margin | noise1 covers the whole first integrator held in each phase and prints each source's share from the charge it leaves on the capacitors (sampling C1; transfer C1 and Cd1, whose noise returns through (1+z^-1); the OTA), an estimate; OTA1's boost amplifiers, current sources and cascodes re-sized (L = 4 um sources) | `noise1` at fast/125 C (`--schematic`: it names sc1's devices) | estimate (schematic): input branch 88.15 dB, DAC 90.73 dB, OTA 86.73 dB (was 83.5), total 83.47 dB against 86 dB: missed, pending. The input branch and DAC alone cap the total at 86.2 dB with C1 = 5 pF: 86 dB needs ~1.8x the capacitors and a quieter OTA (notes/failures.md) |
+| L8: the comparator bench applied 0.5 mV, not the 1 mV it names | value mended: +-vd/2 a side, +-vd = 1 mV differential | `comparator` at slow | schematic: 0.93 ns decision for 1 mV at slow/-40 C (<= 3 ns); R3's 1.00 ns was at 0.5 mV |
+| L9: the plan's 82 dB quantization acceptance was wrong | budget rebased on the ideal loop's 79.5 dB (architecture section 4); the locked rows are unchanged | `make model` | ideal loop (model, run C): 79.6 dB at -6 dBFS; the three recorded attempts stand, and the pending row ideal_loop_sqnr_82db stays printed as unmet with that figure |

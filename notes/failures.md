@@ -46,6 +46,29 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
 - **.save suppressed .noise.** Cause: with `.save` of a few nodes ngspice stored no noise data
   ("no data saved for Noise analysis"). Fix: noise1 has no `.save` (the deck is small).
 
+- **Floating DAC capacitors built one way round (design review L1).** Cause: every unit of Cd1
+  (and Cwb) had its bottom plate (Metal5, the only one that sees the substrate) on plate b, and the
+  schematic gave both plates equal wire loads, so the plate difference (~19 fF on I1) was
+  invisible. Fix: anti-parallel unit pairs (Cwb split into two 9.1 um half-units), each unit's
+  bottom plate loaded by its own `cparasitic` (9.73 fF for a 28.8 um unit, from the kit's Magic
+  extraction figures for Metal5 to substrate). Runs: plates1/plates2 (new) at tt on the schematic
+  read 4e-9 and 4e-12 fF (exact symmetry); with XCDP2 turned back the old way by hand in a copy,
+  plates1 read -19.46 fF (2 x 9.73: the known answer).
+- **sc1 layout, first clean version (L1).** Cause: long unshielded Metal3 tracks side by side
+  coupled dap-dbp by 74 fF (+3% on Cd1) and C1 nodes to the DAC plates by 25-69 fF; the plates'
+  summed difference was -2.6 fF. Fix: VSS shield tracks between all tracks of the plates' channels,
+  the DAC plates on the lowest switch tracks, trunks of one length, the lower plate's Metal2 climb
+  carried to its partner's height. plates1 on the extracted sc1: 0.069 fF (P) and 0.047 fF (N).
+  Also met while drawing (each mended): the kit's PCell library is not registered under
+  `klayout -b` (the script imports it); `DTrans(x, y)` is a rotation, not a move; V4 cuts are
+  exactly 0.19 um; PMOS farther than 20 um from an NWell tie (LU.a); a Metal1 strap ending on a
+  tie's edge (M1.b); a Metal5 column across a 34 um channel needs a slit (a 5 um spine instead);
+  source and drain climbs at 0.5 um pitch coupled 10-15 fF across the switches (fanned out to
+  1.2 um).
+- **plates benches: an operating point only from the transient fallback.** Cause: with the input
+  branch's switches open, its plates floated. Fix: the early phases and the input PMOS halves on in
+  all four copies alike.
+
 ## ota1, ota2, bias (cells/ota1.spice, ota2.spice, bias.spice; benches ota_ac, ota1_offset, startup)
 
 - **bias: reference current 2x too high.** Run: build/dev op check, tt: 21.5 uA with 2 x 200 um of
@@ -69,6 +92,41 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   amplifier (folded or cascoded load) or boosted PMOS cascodes, within the 250 uA budget.
 - **ota_ac: CMFB DC path too weak.** A 1 Gohm path to the CMFB steady state left CMFB 55 mV off
   (leakage of the off CMFB switches). Fix: 10 Mohm (its pole stays below 20 kHz).
+- **A0 below the 70 dB target at slow/125 C: attempt 2 (issue 5, L3/L4/L7).** Cause: the boost
+  amplifier's input sat at the edge of saturation (aux gain ~12), the NMOS cascode's gm/gds ~16 and
+  the bottom source's ~20. Fix: bottom sources and the top sources at L = 4 um, cascodes 60u/1u
+  (NMOS) and 120u/1.5u (PMOS), boost amplifier 3u/4u inputs with 4u/4u mirrors, replica to match.
+  ota_ac at slow/125 C: 71.8 dB balanced (was 65.6). At 0.4 V differential output it is 53.6 dB
+  (about 67 dB at 0.2 V, 60 dB at 0.3 V): the PMOS top source and cascode need ~0.40 V at
+  1.14 V/125 C, so the output tops out near VOCM + 0.13 V. Open (pending): lower-Vdsat PMOS,
+  another output stage, or less X1 swing. The settling row is met without it (L3).
+- **Boost amplifiers dominated OTA1's noise (L7).** gm ~10 uS working into a 49 uS folding node.
+  Fix: the resizing above; the OTA's share at fast/125 C went from 83.5 to 86.7 dB (noise1, an
+  estimate). An 8u/8u boost mirror slowed the step at slow/125 C (-0.63% at 150 ns against -0.33%
+  in a private step test): 4u/4u kept. A first read-out of the summing node to 10 GHz (75 dB) was
+  the wrong quantity; the bench now reads the charge left on the capacitors.
+- **The gain re-sizing broke settling; returned.** Run: settling at slow with the re-sized ota1
+  (sc1 extracted): 0.086% at -40 C but 1.28% at 125 C (X1 read down to 0.11 V), against 0.067%
+  before. Cause: not found in the time left (the larger L = 4 um sources and 1.5 um cascodes add
+  capacitance on the folding and output nodes; the boost loop's doublet is the first suspect).
+  Fix for now: ota1 returned to its earlier sizes (settling 0.010% / 0.089%; loop1 at fast A0
+  60.8 dB, PM 89.4 deg, with the mended bench); ota2 keeps its re-sizing. The re-sized ota1 was
+  not committed (its sizes are in the entry above); the A0 and L7 rows stay pending.
+- **Thermal SNR short of 86 dB at fast/125 C (L7), attempt 1.** noise1 (estimate): input branch
+  88.15 dB, DAC 90.73 dB, OTA 86.73 dB, total 83.47 dB. Cause: the input branch and DAC alone cap
+  the total at 86.2 dB with C1 = 5 pF; reaching 86 dB needs about 1.8x the capacitors (C1 ~9 pF,
+  Cd1 and Cf1 in proportion) and an OTA share lowered alike (more gm1, more current). Open
+  (pending): a re-sizing of sc1 (drawn) and ota1 within the supply budget.
+- **Top source at L = 4 um mirrored 3% more than its 2 um diode.** The CMFB then held the output
+  common mode 17 mV high. Fix: top sources 154 um wide (was 160).
+- **Loop benches: the -35 mV output differential was the bench's doing (L4).** Leakage of the off
+  switches into the summing nodes flowed through the 10 Mohm DC paths (1 Mohm: -3.6 mV, so it
+  scales with the path). Fix: a DC trim source (vdfx) cancels it; the modulator has no such path.
+  The 10 Mohm paths also loaded the outputs at 1 kHz (ota2's A0 read 14 dB low at tt): each path
+  now has an ideal 1 MH in series (a bench element). Occasional failed operating points at
+  slow/-40 C (gmin and source stepping) landed off DC; the L4 check caught them (28 mV CM, 48 mV
+  DM); the trim now repeats up to 7 steps. In ngspice, quoted vector names holding `$var` inside a
+  `foreach` nested in a `while` silently read 0: written out line by line.
 
 ## clkgen, dacdrv, comparator (cells/clkgen.spice, dacdrv.spice, comparator.spice; benches comparator, timing)
 
@@ -191,6 +249,15 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   estimate). A 10 ns maximum step cut the iterations by 9% and reltol 1e-3 by 45%, but neither
   holds the whole set (previous entry but one). Open: listed in signoff/pending; the next cuts are
   devices (ota1 and ota2 are 61 transistors each, 32 of them CMFB switches) and edges a phase.
+- **Settling bench switched the DAC bit inside the ending phase (design review L3).** Run:
+  settling at slow: 0.27% (-40 C) and 0.44% (125 C) against 0.1%. Cause: the bench's bit came from a
+  pulse 2 ns after each CLK edge, but the phase ends a lead after CLK, so dacdrv swapped the DAC
+  plates while the phase was still on. Fix: the bit from a kit flip-flop (sg13g2_dfrbp_1) clocked
+  by clkgen's DCLK, D from a source that changes mid-phase. Then (schematic, `signoff sim` of
+  2026-12-23): 0.016% at slow/-40 C. At slow/125 C that deck first stopped with 'timestep too
+  small' at 7.609 us of the 10x slower run, 9 ns after a clock edge (10 ns steps, no breakpoints);
+  with breakpoints every 1 ns for 16 ns after each edge (as the dc bench, widened from 8 ns) it
+  ran through: 0.092%.
 - **Settling bench compared absolute X1 between the two runs.** Run: settling, slow/125 C:
   6.2% "error", with the per-phase steps of the two runs equal within 1.4 mV. Cause: each run starts
   from its own power-up, and the integrator keeps the offset of its state; the fast and slow runs
