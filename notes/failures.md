@@ -268,3 +268,20 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   the vfix estimate assumed no leakage. Fix: 10 Mohm paths and a second operating point that
   corrects vfix by the remaining output common-mode error; output CM then within 0.2 mV of VOCM
   at every corner.
+- **Whole-modulator runs on the extracted first integrator: too slow for CI, and a larger error
+  (issue 5).** Run: a clean-clone `.ci/run` of 2026-12-23 with ota1 and sc1 given their layout
+  keys in signoff/sdm.toml: the dc runs took 55 and 56 min each, eight at once (against 39 to 46 min
+  on the schematic, and the bench's 60 min limit); the run was stopped at 13:08 with 6 of 15 runs
+  not started, as CI could not finish in its 120 min. The two that finished read err_fs 0.0102 (tt)
+  and 0.0111 (fast) at +0.25 FS, against 0.0002 to 0.0011 on the schematic (still within 0.02).
+  Cause: not found yet; the extracted summing nodes carry ~185 fF to VSS and ~67 fF to OUTP (sc1),
+  and ota1's folding and output nodes 70 to 90 fF each with OUTN 12 fF above OUTP: the first
+  suspects for both the time and the error. Fix for now: the layout keys taken out of
+  signoff/sdm.toml (ota1 and sc1 are judged alone in their own configurations); the rows that the
+  specification names on the extracted core stay pending under the cells' keys.
+
+- **Settling on the schematics without wire loads.** Run: settling at slow with ota1 and sc1 as
+  schematics after their `cparasitic` lines were dropped for LVS: 0.0136% (-40 C) and 0.108%
+  (125 C) against 0.1%; with both extracted, 0.027% / 0.084%. Cause: not analysed (the
+  schematic now lacks the summing-node and output capacitance that shapes the step). Open: pending
+  until the extracted core runs in the sign-off.
