@@ -12,8 +12,9 @@ plates1: plate difference of sc1's floating DAC branches (design review L1)
 * node floats and the input branch adds the same to each current.
 * Each REFP current is jw times the driven plate's capacitance to AC ground plus terms that are
 * the same in both copies of a pair (Cd1 itself, the decoupling, the off switches on REFP), so the
-* difference of a pair's currents over jw is C(plate a) - C(plate b). On the schematic this reads
-* the `cparasitic` bottom-plate loads of cells/sc1.spice; on the extracted sc1, the layout's.
+* difference of a pair's currents over jw is C(plate a) - C(plate b). sc1 is drawn, so its
+* schematic carries no plate loads any more (they went for LVS) and reads ~0 here; the row that
+* counts is on the extracted sc1 (signoff/sc1.toml).
 * Printed: dcp_p_ff and dcp_n_ff (signed, plate a minus plate b) and dcp_ff, the larger magnitude.
 .param vdd=1.2 vddd=1.2 fac=10k
 .include cells/sc1.spice
