@@ -1,5 +1,6 @@
 # sdm: make targets. The two that set up a fresh machine's first runs:
-#   make dc     the main job: the whole modulator on transistors at tt, DC input +0.25 FS;
+#   make dc     the main job: the whole modulator on transistors at tt, DC input +0.25 FS, with
+#               the first integrator drawn and extracted (it runs `make layout` first);
 #               prints the triangular-weighted 256-sample mean (mean_fs) and its error (err_fs)
 #   make test   the project's own tests (pytest)
 # Longer runs, each one bench at one corner or a short list of them:
@@ -8,15 +9,16 @@
 #   make crossings  each block's shortest bench at the crossed corners of corners/crossings.toml,
 #                   table in doc/crossings.md (outside CI)
 #   make signoff    the whole sign-off, as CI runs it (over an hour on 8 cores; start it in the background)
-#   make readme-table RUN="..."   README's results table from the last whole sign-off run
-#   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py)
+#   make readme-table RUN="..."   README's results table from the last sign-off run, named in RUN
+#   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py),
+#                   extracted (signoff extract) with fingers joined: build/pex/ota1.spice, sc1.spice
 CONFIG := signoff/sdm.toml
 PDK_ROOT ?= /opt/pdk
 SIM := signoff sim $(CONFIG)
 
 .PHONY: dc test model review crossings signoff readme-table layout
 
-dc:
+dc: layout
 	$(SIM) dc --corner tt --at vin=0.25
 
 test:
@@ -25,7 +27,7 @@ test:
 model:
 	python3 -m model.ideal_loop
 
-review:
+review: layout
 	mkdir -p doc/results
 	python3 -m model.ideal_loop > doc/results/ideal_loop.txt
 	tools/sim_table.sh signoff/sdm.toml tools/review_runs.txt > doc/results/review_runs.md
@@ -34,7 +36,7 @@ crossings:
 	{ cat corners/crossings_intro.md; tools/sim_table.sh corners/crossings.toml corners/crossings_runs.txt; } > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md
 
-signoff:
+signoff: layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 readme-table:
@@ -44,3 +46,7 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/int1.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/ota1_part.py
+	signoff extract layout/extract.toml ota1 sc1
+	mkdir -p build/pex
+	python3 -m tools.pex_merge build/extracted/ota1.spice build/pex/ota1.spice
+	python3 -m tools.pex_merge build/extracted/sc1.spice build/pex/sc1.spice

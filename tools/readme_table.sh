@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Renews the results table of README.md from a whole `signoff run signoff/sdm.toml`: the table that
+# Renews the results table of README.md from a `signoff run signoff/sdm.toml`: the table that
 # run wrote (build/signoff/sdm/spec/table.md, or the path given, e.g. a clean clone's after .ci/run)
 # goes between the README's two marker lines, under a line naming the run. `make readme-table`.
 # Usage: tools/readme_table.sh "RUN DESCRIPTION" [TABLE.md]
@@ -15,7 +15,7 @@ end='<!-- end of results table -->'
   || { echo "readme_table: README.md must hold each marker line once" >&2; exit 1; }
 {
   awk -v b="$begin" '{ print } $0 == b { exit }' README.md
-  echo "From \`signoff run signoff/sdm.toml\`, whole: $run."
+  echo "From $run."
   echo
   echo "Each row's status says whether its figure is from the schematic, the extracted layout or the"
   echo "model; \"Where\" is the corner of the worst value."

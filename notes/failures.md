@@ -233,6 +233,15 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
     set was ended with 4 still running. Dropped: the looser setting is not robust.
   - *Attempt 3, the same check without the breakpoints:* the tt deck at +0.25 FS stops at 2.85 us
     (the stop above). The breakpoints are what hold attempt 1.
+  - *Attempt 4: attempt 1 with the breakpoints widened to 16 ns (four sources), on issue 5's
+    circuit (anti-parallel Cd1/Cwb, pin buffers, re-sized ota2), schematic core.* The clean-clone
+    CI run of commit 849f59f (5057 s): fast at +0.25 FS stopped at
+    58.605 us, 4.9 ns after a CLK edge (inside the 1 ns breakpoint window), step 2.5e-21 s,
+    trouble reported at vdda. The five tt runs (convert_tt passed) and slow at +0.25 FS gave
+    values; whether the eight runs that serve model_agreement alone ran through, the CI summary
+    does not say (that row has no figure yet, so all 15 read 'no value'). So the setting that held the
+    first landing's set does not hold this one: the stop moved with the circuit, as the note on
+    trajectories says.
   The run time stays over the R4 budget (next entry).
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
@@ -274,11 +283,31 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   on the schematic, and the bench's 60 min limit); the run was stopped at 13:08 with 6 of 15 runs
   not started, as CI could not finish in its 120 min. The two that finished read err_fs 0.0102 (tt)
   and 0.0111 (fast) at +0.25 FS, against 0.0002 to 0.0011 on the schematic (still within 0.02).
-  Cause: not found yet; the extracted summing nodes carry ~185 fF to VSS and ~67 fF to OUTP (sc1),
-  and ota1's folding and output nodes 70 to 90 fF each with OUTN 12 fF above OUTP: the first
-  suspects for both the time and the error. Fix for now: the layout keys taken out of
-  signoff/sdm.toml (ota1 and sc1 are judged alone in their own configurations); the rows that the
-  specification names on the extracted core stay pending under the cells' keys.
+  - *Run time, cause and fix.* Magic writes every finger as its own device: the extracted ota1 has
+    189 PSP instances (24 of them shorted dummies) for the schematic's 61, sc1 64 for 34, and
+    ngspice's time goes mostly into evaluating PSP instances. Fix: tools/pex_merge.py joins each
+    device's fingers into one multi-finger device (ng, total w, Magic's junction totals on each
+    net; shorted dummies dropped), every extracted capacitor kept, and signoff/*.toml simulate
+    that netlist (`extracted` key). The 15 dc runs of `signoff run signoff/sdm.toml --only spec`
+    (set 1, 2026-12-23 15:18, eight at once; all 15 ran through, the spec check 5875 s): 39 to 47 min each against 55 to 56 unmerged and 39
+    to 46 on the schematic; the same readings as the unmerged netlist (0.0102 at tt, 0.0111 at
+    fast, +0.25 FS).
+  - *The larger error, cause.* It is a gain error: tt reads -0.4809 at -0.5 FS and -0.2406 at
+    -0.25 FS (3.8% low), slow 0.2406 at +0.25 FS. The floating DAC capacitor's plate a takes a
+    reference in one phase and the summing node in the next (plate b the other way), so whatever
+    capacitance a plate has to VSS is charged to REFP or REFN and then emptied into the summing
+    node: the DAC gives Cd1 (Y(n-1) + Y(n-2)) + Cp Y(n-1), a weight (2 Cd1 + Cp) / (2 Cd1). In the
+    extraction each DAC plate net (dap, dbp, dan, dbn) carries 167 to 170 fF to VSS, most of it
+    the VSS shield tracks that layout/int1.py runs beside every plate track (1.2 um pitch) so that
+    both plates of a branch couple alike (L1). Cp = 167 fF on 2 x 2.5 pF gives 3.3%, with switch
+    junctions on top: the 3.8% measured. The plates stay equal (plate_diff 0.069 fF), so no
+    quantization noise folds; but the DAC gain is off by ~4%: set 1 reads err_fs 0.0191 / 0.0094 /
+    0.0004 / 0.0103 / 0.01999 at tt (-0.5 to +0.5 FS), so convert_tt is met with no margin, and
+    0.0208 and 0.0219 at fast, -0.5 and +0.5 FS (runs that no err_fs row judges). The input capacitors do not show it: their right plates go from VCM to a
+    summing node at about the same voltage, and their left plates' charges cancel between the P
+    and N sides when the left plates are shorted. Fix, not made yet (pending row sc1_dac_plate_wiring): less
+    capacitance on the plate tracks (wider shield spacing, shorter tracks), or the plates'
+    parasitic counted into Cd1's ratio.
 
 - **Settling on the schematics without wire loads.** Run: settling at slow with ota1 and sc1 as
   schematics after their `cparasitic` lines were dropped for LVS: 0.0136% (-40 C) and 0.108%
