@@ -44,18 +44,18 @@ drawn sc1. No mismatch was applied, and each bench ran once at each corner.
 
 ## Findings
 
-Read from the table below (its runs finished at 09:40 on 2026-12-23). Every block works at both
-crossed corners: no run stopped, the comparator decides (q_ok = 1; 0.89 ns and 0.49 ns for 1 mV,
-<= 3 ns), the phases do not overlap (3.79 and 4.38 ns, >= 3 ns) and lead (2.15 and 2.75 ns,
->= 1.5 ns), the stale-bit margin is positive with no DAC glitch (1.69 and 1.54 ns), the switch taus
-are in budget (tau_in 11.8 / 9.3 ns <= 15; tau_dac 3.40 / 2.15 ns <= 4), the plate differences are
-those of the schematic's exact symmetry, and the bias starts (t_on 0 us for both ramps).
-The OTAs' open-loop gains (ota_ac) read 69.2 / 63.5 dB (ota1) and 68.9 / 62.4 dB (ota2), under
-the architecture's 70 dB budget at fastmos_slowrc, with phase margins 89 / 88 deg. Caveat: these
-ota_ac runs were made while the OTAs were being re-sized (issue 5); ota1 has since been returned to
-its earlier sizes and ota2 keeps its new ones, so the two ota_ac lines are not of the final OTAs and
-are to be rerun (`make crossings`; listed in signoff/pending). At 0.4 V differential output the
-gains read 62.8 / 51.6 dB (ota1) and 63.9 / 52.8 dB (ota2), and 64.3 dB at tt: the full-swing gain
-misses the 70 dB budget at every corner (pending row ota1_a0_70db). Nothing was mended for a
-crossing.
+Read from the table below (`make crossings` of 2026-12-23, 17:20 to 17:48, with the final ota1 and ota2;
+the earlier table of 09:40 read the same for every block but the OTAs, which were being re-sized
+then). Every block works at both crossed corners: no run stopped, the comparator decides
+(q_ok = 1; 0.89 ns and 0.49 ns for 1 mV, <= 3 ns), the phases do not overlap (3.79 and 4.38 ns,
+>= 3 ns) and lead (2.15 and 2.75 ns, >= 1.5 ns), the stale-bit margin is positive with no DAC
+glitch (1.69 and 1.54 ns) and the decimator-side flip-flop takes every bit
+(decim_sample_errors 0), the switch taus are in budget (tau_in 11.8 / 9.3 ns <= 15; tau_dac 3.40 /
+2.15 ns <= 4), the plate differences are those of the schematic's exact symmetry, and the bias
+starts (t_on 0 us for both ramps). The OTAs' open-loop gains (ota_ac, balanced output) read
+69.2 / 63.5 dB (ota1) and 76.3 / 70.3 dB (ota2) at slowmos_fastrc / fastmos_slowrc (69.1 and
+75.9 dB at tt), with phase margins 89 / 88 deg (ota1) and 84 / 84 deg (ota2): ota1 is under the
+architecture's 70 dB budget at both. At 0.4 V differential output the gains read 62.8 / 51.6 dB
+(ota1) and 67.4 / 54.6 dB (ota2), and 62.7 / 67.2 dB at tt: the full-swing gain misses the 70 dB
+budget at every corner (pending row ota1_a0_70db). Nothing was mended for a crossing.
 
