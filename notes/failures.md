@@ -242,6 +242,13 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
     does not say (that row has no figure yet, so all 15 read 'no value'). So the setting that held the
     first landing's set does not hold this one: the stop moved with the circuit, as the note on
     trajectories says.
+  - *Attempt 5: the setting of attempt 4 unchanged, on the circuit as it now stands, with ota1
+    and sc1 from their extracted netlists (fingers joined; see the extracted-core entry below).*
+    Set 1, `signoff run signoff/sdm.toml --only spec` (2026-12-23 15:18, eight at once): all 15 ran
+    through to 72.2 us, 39 to 47 min each, spec check 5875 s. Kept: this is the set CI runs, and
+    ngspice repeats a deck's trajectory exactly, so the clean-clone CI of the same files runs the
+    same 15 trajectories. What holds is the whole set as it stands: a later change of any block
+    in these decks needs the set run again.
   The run time stays over the R4 budget (next entry).
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
