@@ -37,12 +37,14 @@ from the designers' run.
 Each finding's row names its fix and the run that shows it; runs are `signoff sim` runs of
 2026-12-23 unless named otherwise. Set 1 is `signoff run signoff/sdm.toml --only spec` of
 2026-12-23 (15:18 to ~17:10), with ota1 and sc1 drawn and extracted (fingers joined,
-tools/pex_merge.py): the sign-off's simulations as CI runs them.
+tools/pex_merge.py): the sign-off's simulations as CI runs them. The clean-clone `.ci/run` of
+commit 47c8515 (2026-12-23 17:17, 6151 s) then read the same figures: SIGNOFF OPEN for sdm (all
+that failed stands in signoff/pending), SIGNOFF PASS for ota1 and sc1.
 
 | finding | fix | run | result so far |
 |---|---|---|---|
 | L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing. Set 1, extracted: plates1 0.069 fF at every corner; but each DAC plate carries 167-170 fF to VSS (mostly its shield tracks), which the floating DAC empties into the summing node every phase: a ~4% DAC gain error on the DC transfer (err_fs 0.0191 at -0.5 FS, 0.01999 at +0.5 FS at tt, against 0.02), with no noise folded since the plates stay equal; pending (sc1_dac_plate_wiring) |
-| L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid), widened to 16 ns (four sources) with issue 5, after the settling bench stopped 9 ns after an edge at slow/125 C (notes/failures.md). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow). Then on issue 5's circuit the 16 ns setting stopped fast at +0.25 FS at 58.6 us in CI (commit 849f59f, schematic core; attempt 4). Set 1 (the same setting, extracted core with fingers joined): all 15 ran through, 39 to 47 min each, eight at once (notes/failures.md) |
+| L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid), widened to 16 ns (four sources) with issue 5, after the settling bench stopped 9 ns after an edge at slow/125 C (notes/failures.md). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow). Then on issue 5's circuit the 16 ns setting stopped fast at +0.25 FS at 58.6 us in CI (commit 849f59f, schematic core; attempt 4). Set 1 (the same setting, extracted core with fingers joined): all 15 ran through, 39 to 47 min each, eight at once; the clean-clone CI of commit 47c8515 ran all 15 through too (40 to 50 min each, CI 6151 s) (notes/failures.md) |
 | L3: the settling bench switched the DAC bit inside the ending phase | the bench's bit from a kit flip-flop (sg13g2_dfrbp_1) clocked by clkgen's DCLK, D changing mid-phase; breakpoints after each edge as the dc bench | `settling` at slow, -40 C and 125 C | before (bit from a pulse): 0.27% / 0.44%; after, schematic: 0.0165% / 0.092%; with sc1 extracted (ota1 schematic): 0.0147% / 0.0672%; with sc1 and ota1 both extracted (final sizes, `signoff sim` at 12:03): 0.0266% / 0.0841%, against 0.1%; the sign-off's settling row now runs both as schematics (signoff/sdm.toml), and there (no wire loads) it reads 0.0136% / 0.108%: missed, pending. Set 1 (ota1 and sc1 extracted, fingers joined): 0.0177% at -40 C, 0.0833% at 125 C: met |
 | L4: the loop benches printed a phase margin from any operating point | pm_dm_deg and pm_cm_deg read 0 (an echo names the failed condition) unless the output common mode is within 5 mV of VOCM, the output differential within 5 mV and the loop gain at 1 kHz (a0_dm_db, printed) >= 60 dB; the -35 mV differential at fast was the bench's (switch leakage through its 10 Mohm DC paths): a DC trim cancels it, and a 1 MH in series with each path keeps it off the loop above DC. OTA2 re-sized for gain; an OTA1 re-sizing was returned because it broke settling (notes/failures.md) | `loop1`, `loop2` at tt, slow, fast (sc1 extracted in loop1) | final ota1 (earlier sizes), drawn and extracted: loop1 at fast A0 60.8 dB, PM DM 87.9 deg, CM 91.9 deg (tt and slow of the final ota1 not rerun). With the re-sized ota1 (not kept), loop1: PM DM 103.3 / 103.7 / 85.2 deg, CM 90.8 / 89.3 / 90.0 deg, A0 72.3 / 73.8 / 66.9 dB at tt / slow / fast, output CM within 0.24 mV, DM within 0.11 mV; loop2: DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7, A0 70.4 / 72.3 / 64.6 dB. Before the re-sizing, with the mended bench, ota2 read 56.9 dB at fast: it would have failed. Set 1 (ota1 and sc1 extracted): loop1 A0 66.3 / 67.8 / 60.9 dB, PM DM 106.8 / 106.2 / 88.5 deg, CM 93.1 / 91.6 / 92.2 deg at tt / slow / fast; loop2 A0 70.4 / 72.3 / 64.6 dB, PM DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7 |
 | L5: the stale-bit margin could not go negative | margin = first closing of any DAC line after the ending phase falls, less the time Q is valid; a line that closes and opens again within the gap is counted (dac_glitches) and voids the margin | `timing` at slow and fast | schematic: margin 1.71 ns at slow, 1.34 ns at fast; dac_glitches 0 at both |

@@ -245,7 +245,8 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   - *Attempt 5: the setting of attempt 4 unchanged, on the circuit as it now stands, with ota1
     and sc1 from their extracted netlists (fingers joined; see the extracted-core entry below).*
     Set 1, `signoff run signoff/sdm.toml --only spec` (2026-12-23 15:18, eight at once): all 15 ran
-    through to 72.2 us, 39 to 47 min each, spec check 5875 s. Kept: this is the set CI runs, and
+    through to 72.2 us, 39 to 47 min each, spec check 5875 s; the clean-clone CI of commit
+    47c8515 (6151 s) ran the same 15 through with the same readings, 40 to 50 min each. Kept: this is the set CI runs, and
     ngspice repeats a deck's trajectory exactly, so the clean-clone CI of the same files runs the
     same 15 trajectories. What holds is the whole set as it stands: a later change of any block
     in these decks needs the set run again.
