@@ -17,7 +17,6 @@ A line that is not understood is an error: nothing is dropped silently.
 """
 import re
 import sys
-from collections import OrderedDict
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
@@ -68,7 +67,7 @@ def fmt(number):
 
 def merge(lines):
     """The merged netlist's lines from the extracted netlist's lines."""
-    out, groups, order = [], OrderedDict(), []
+    out, groups = [], {}                     # insertion order is the output order
     in_subckt = False
     counts = {"fingers": 0, "devices": 0, "dummies": 0}
     for raw in lines:
@@ -89,11 +88,9 @@ def merge(lines):
         if low.startswith(".ends"):
             if not in_subckt:
                 raise PexError(".ends without .subckt")
-            for key in order:
-                out.append(groups[key].line())
-            counts["devices"] += len(order)
+            out.extend(group.line() for group in groups.values())
+            counts["devices"] += len(groups)
             groups.clear()
-            order.clear()
             in_subckt = False
             out.append(line)
             continue
@@ -114,7 +111,6 @@ def merge(lines):
                params.get("pre_layout", ""))
         if key not in groups:
             groups[key] = Group(name, d, s, g, b, model, params)
-            order.append(key)
         groups[key].add(d, s, params)
     if in_subckt:
         raise PexError(".subckt without .ends")
