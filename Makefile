@@ -8,7 +8,8 @@
 #   make review     the design-review runs of doc/review.md, tables in doc/results/
 #   make crossings  each block's shortest bench at the crossed corners of corners/crossings.toml,
 #                   table in doc/crossings.md (outside CI)
-#   make signoff    the whole sign-off, as CI runs it (over an hour on 8 cores; start it in the background)
+#   make signoff    the whole sign-off, each configuration in turn (CI runs them side by side;
+#                   over an hour on 8 cores: start it in the background)
 #   make readme-table RUN="..."   README's results table from the last sign-off run, named in RUN
 #   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py),
 #                   extracted (signoff extract) with fingers joined: build/pex/ota1.spice, sc1.spice

@@ -162,7 +162,7 @@ stands in `signoff/pending`.
 corners of `corners/crossings.toml` into `doc/crossings.md` (outside CI); `make layout` draws the
 first integrator (`layout/int1.py`: build/gds/ota1.gds, build/gds/sc1.gds and the PNGs in doc/)
 and extracts it (`signoff extract layout/extract.toml`, then tools/pex_merge.py: build/pex/);
-`make signoff` runs the whole sign-off as CI does (over an hour on 8 cores); `make readme-table
+`make signoff` runs the whole sign-off, each configuration in turn (CI runs them side by side; over an hour on 8 cores); `make readme-table
 RUN="..."` puts the table of the last sign-off run into this README, under RUN, the run named in full. `.ci/run` installs what it uses,
 runs `make test`, draws the layout (`make layout`), then runs `signoff run` on each configuration
 in `signoff/` (`sdm.toml`, and `ota1.toml` and `sc1.toml` for the drawn blocks alone), side by
