@@ -33,7 +33,7 @@ noise1: thermal-noise estimate of the first integrator: input branch, DAC branch
 * Checks that the kit's devices make noise: ktc_ratio = the sampling path's noise / sqrt(2 kT/C1)
 * (~1: switches and the 1 kohm source noisy), rsil_ratio for an rsil of ~1 kohm on C1 (~1: a poly
 * resistor's noise shows).
-.param vdd=1.2 vddd=1.2 ph=1 vfix=0 vdfx=0
+.param vdd=1.2 vddd=1.2 ph=1 vfix=0 vdfx=0 split=1
 .include cells/ota1.spice
 .include cells/sc1.spice
 .include cells/sc2.spice
@@ -95,6 +95,8 @@ XCM3 cm4 0 cap_cmim w=28.8u l=28.8u
 XCM4 cm4 0 cap_cmim w=28.8u l=28.8u
 * the bench's temperature in kelvin
 BTK tk 0 v=temper+273.15
+* split = 1: the shares by device name (schematic); split = 0: the total alone (below)
+Bsplit nsplit 0 v={split}
 
 .control
 set num_threads=1
@@ -104,6 +106,8 @@ let sig = 31.25e-3
 let phase = 1
 op
 let tk = v(tk)
+let dosplit = v(nsplit)
+set splitv = $&dosplit
 set tkv = $&tk
 ac lin 1 1e6 1e6
 let c1 = mag(i(VCM4)) / (2 * pi * 1e6)
@@ -120,6 +124,7 @@ set win = 0
 set wdac = 0
 set wota = 0
 set wtot = 0
+set wall = 0
 set vfixv = 0
 set vdfxv = 0
 let phase = 1
@@ -167,6 +172,19 @@ while phase >= 0
 * whole); the device names are sc1's input-branch and DAC switches (a name missing from the cell
 * voids the run)
   noise v(nq) Vinp dec 10 1e3 1e10 1
+* the total, named by no device of a cell, so that it runs on an extracted netlist too: every
+* source of the read-out less the bench's own DC paths (10 Mohm), plus the sampling path; it
+* counts the bias block and the load sc2 as well, which the shares leave out (the model's noise)
+  let v_all = onoise_total^2 - "onoise_total_rdcp"^2 - "onoise_total_rdcpg"^2 - "onoise_total_rdcn"^2
+  let v_all = v_all - "onoise_total_rdcng"^2 - "onoise_total_rcmp"^2 - "onoise_total_rcmn"^2 - "onoise_total_rcmf"^2
+  let n_all = v_all + $vsmpv
+  let all_uv = sqrt(n_all) * 1e6
+  let snr_all_db = 10 * log10(sig * osr / n_all)
+  print all_uv snr_all_db
+  if n_all > $wall
+    set wall = $&n_all
+  end
+  if $splitv > 0.5
   let v_tr = "onoise_total_rvcm"^2
   let v_tr = v_tr + "onoise_total_n.xsc.xmvgap.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xsc.xmvgap.nsg13_lv_nmos_ididedge"^2
   let v_tr = v_tr + "onoise_total_n.xsc.xmvgbp.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xsc.xmvgbp.nsg13_lv_nmos_ididedge"^2
@@ -291,13 +309,19 @@ while phase >= 0
     set wota = $&n_ota
     set wtot = $&n_tot
   end
+  end
   let phase = phase - 1
 end
+let all_worst_uv = sqrt($wall) * 1e6
+let snr_all_worst_db = 10 * log10(sig * osr / $wall)
+print all_worst_uv snr_all_worst_db
+if $splitv > 0.5
 let snr_in_worst_db = 10 * log10(sig * osr / $win)
 let snr_dac_worst_db = 10 * log10(sig * osr / $wdac)
 let snr_ota_worst_db = 10 * log10(sig * osr / $wota)
 let snr_thermal_worst_db = 10 * log10(sig * osr / $wtot)
 echo "noisier phase (estimate, thermal only):"
 print snr_in_worst_db snr_dac_worst_db snr_ota_worst_db snr_thermal_worst_db
+end
 .endc
 .end

@@ -46,14 +46,20 @@ def power_spectrum(record):
     return np.abs(np.fft.rfft(record * hann(record.size))) ** 2
 
 
-def sndr_db(values, fs, band, signal_bin=None):
-    """SNDR in dB of a record in [0, band]. With signal_bin, the tone must be the strongest bin there."""
+def sndr_db(values, fs, band, signal_bin=None, strongest=True):
+    """SNDR in dB of a record in [0, band]. With signal_bin, the tone must be the strongest bin there;
+    with strongest=False too, the signal is taken at signal_bin whatever else the band holds (a loop
+    that has lost its tone reads a low or negative SNDR instead of failing)."""
     record = as_record(values)
     power = power_spectrum(record)
     last = band_bins(record.size, fs, band)
     inband = power[FIRST_BIN:last + 1]
     found = FIRST_BIN + int(np.argmax(inband))
-    if signal_bin is not None and found != signal_bin:
+    if signal_bin is not None and not strongest:
+        if not FIRST_BIN <= signal_bin <= last:
+            raise RecordError(f"the signal's bin {signal_bin} is outside the band's bins {FIRST_BIN}..{last}")
+        found = signal_bin
+    elif signal_bin is not None and found != signal_bin:
         raise RecordError(f"the strongest in-band bin is {found}, not the signal's bin {signal_bin}")
     low, high = max(FIRST_BIN, found - HALF_WIDTH), min(last, found + HALF_WIDTH)
     signal = power[low:high + 1].sum()

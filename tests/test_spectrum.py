@@ -56,6 +56,16 @@ def test_wrong_signal_bin_is_refused():
         sndr_db(sine(1001), 1.0, 0.5, signal_bin=1003)
 
 
+def test_signal_taken_at_its_bin_when_a_spur_is_stronger():
+    # A tone of amplitude 1 on bin 1001 beside a spur of amplitude 10 on bin 3001 (no other noise):
+    # the tone's power over the spur's, -20 dB; the spur alone would read +20 dB.
+    record = sine(1001) + 10 * sine(3001)
+    assert sndr_db(record, 1.0, 0.5, signal_bin=1001, strongest=False) == pytest.approx(-20.0, abs=0.01)
+    assert sndr_db(record, 1.0, 0.5) == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(RecordError, match="outside the band"):
+        sndr_db(record, 1.0, 0.05, signal_bin=5001, strongest=False)
+
+
 def test_coherent_bin_is_odd():
     assert coherent_bin(N, 4e6, 5e3) % 2 == 1
 

@@ -1,0 +1,114 @@
+"""The `model` bench (signoff command): the real-number model's SNDR at the bench's corner.
+
+Parameters from block simulations at the same corner and temperature (model/blocks.py), then long
+records of model/sdm.sv in Icarus through the project's FFT (model/spectrum.py): a -6 dBFS tone
+near 5 kHz, 65536 samples kept after 1024 of run-in, SNDR in 20 kHz. Printed:
+- sndr_db: the floating realization as built, the mean of 4 noise seeds (rows sndr, sndr_stretch);
+- mismatch_drop_db: max(0, sndr_db - the worst of the four sign patterns of +-1% path mismatch on
+  both double-sampled branches, a1 and a2), each the mean of 4 seeds (row mismatch_drop; design
+  review R5); the floating branches have no paths, but their plate difference (L1) is in every run;
+- published_sndr_db and published_mismatch_drop_db: the published realization (its c1 and c2
+  double-sampled too, 16 patterns), for the datasheet's comparison (design review P0);
+- quantizer_gain, x1_peak_v, x2_peak_v of the nominal floating run; the block figures;
+- SNDR against input level (one seed each) in sndr_levels.csv in the run folder, for the datasheet's
+  curve: the floating realization without mismatch and with its worst +-1% pattern, and the
+  published one with its worst pattern.
+Exits non-zero when a block simulation or a model run fails.
+"""
+import itertools
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, sv
+from model.ideal_loop import VREF
+from model.params import with_mismatch
+from model.spectrum import coherent_bin, sndr_db
+from model.spice import SpiceError, environment
+
+FS, BAND = 4e6, 20e3
+N, SETTLE = 2 ** 16, 1024
+SEEDS = (1, 2, 3, 4)
+LEVELS_DBFS = (-80, -60, -40, -30, -20, -12, -6, -4, -3, -2, -1)
+MISMATCH = 0.01
+TONE_HZ = 5e3
+
+
+class Records:
+    """Runs records of one compiled model in one folder."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.vvp = sv.compile_model(self.folder)
+        self.count = 0
+
+    def sndr(self, params, level_dbfs=-6, seed=1):
+        self.count += 1
+        pfile = sv.write_params(self.folder, f"p{self.count}.params", params)
+        k = coherent_bin(N, FS, TONE_HZ)
+        amp = 10 ** (level_dbfs / 20) * VREF
+        bits, x1, x2, gain = sv.record(self.vvp, pfile, self.folder / f"y{self.count}.txt", N, SETTLE,
+                                       amp=amp, bin_=k, seed=seed)
+        (self.folder / f"y{self.count}.txt").unlink()
+        pfile.unlink()
+        return sndr_db(bits, FS, BAND, signal_bin=k, strongest=False), x1, x2, gain
+
+    def mean_sndr(self, params):
+        return float(np.mean([self.sndr(params, seed=s)[0] for s in SEEDS]))
+
+
+def drop_db(nominal, pattern_sndrs):
+    """The mismatch drop: nominal less the worst (lowest) pattern, floored at 0 (design review R5)."""
+    values = list(pattern_sndrs)
+    if not values:
+        raise ValueError("no mismatch pattern was run")
+    return max(0.0, nominal - min(values))
+
+
+def patterns(branches):
+    """Every sign pattern of +-MISMATCH over the branches."""
+    for signs in itertools.product((-1, 1), repeat=len(branches)):
+        yield {b: s * MISMATCH for b, s in zip(branches, signs)}
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        params, block = blocks.simulate(folder, header, netlist)
+        records = Records(folder)
+        sv.write_params(folder, "model.params", params, "parameters of this run (model/blocks.py)")
+        nominal = records.mean_sndr(params)
+        floating_patterns = list(patterns(("a1", "a2")))
+        floating = [records.mean_sndr(with_mismatch(params, **m)) for m in floating_patterns]
+        published = dict(params, published=1)
+        pub_nominal = records.mean_sndr(published)
+        published_patterns = list(patterns(("a1", "a2", "c1", "c2")))
+        pub = [records.mean_sndr(with_mismatch(published, **m)) for m in published_patterns]
+        floating_worst = with_mismatch(params, **floating_patterns[int(np.argmin(floating))])
+        published_worst = with_mismatch(published, **published_patterns[int(np.argmin(pub))])
+        _, x1, x2, gain = records.sndr(params, seed=SEEDS[0])
+        rows = ["level_dbfs,floating_sndr_db,floating_mismatch_sndr_db,published_mismatch_sndr_db"]
+        for level in LEVELS_DBFS:
+            values = [records.sndr(p, level)[0] for p in (params, floating_worst, published_worst)]
+            rows.append(f"{level}," + ",".join(f"{v:.3f}" for v in values))
+        (folder / "sndr_levels.csv").write_text("\n".join(rows) + "\n")
+    except (SpiceError, sv.ModelError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    print(f"sndr_db = {nominal:.4f}")
+    print(f"mismatch_drop_db = {drop_db(nominal, floating):.4f}")
+    print(f"mismatch_worst_sndr_db = {min(floating):.4f}")
+    print(f"published_sndr_db = {pub_nominal:.4f}")
+    print(f"published_mismatch_drop_db = {drop_db(pub_nominal, pub):.4f}")
+    print(f"quantizer_gain = {gain:.5g}")
+    print(f"x1_peak_v = {x1:.4f}")
+    print(f"x2_peak_v = {x2:.4f}")
+    print(f"sigma_in_uv = {params['sigma_in_v'] * 1e6:.4g}")
+    for name, value in block.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
