@@ -10,14 +10,19 @@
 #                   table in doc/crossings.md (outside CI)
 #   make signoff    the whole sign-off, each configuration in turn (CI runs them side by side;
 #                   over an hour on 8 cores: start it in the background)
-#   make readme-table RUN="..."   README's results table from the last sign-off run, named in RUN
+#   make model-bench  the real-number model's bench at fast, 125 C (rows sndr, mismatch_drop)
+#   make readme-table RUN="..."   the results table of README.md and doc/datasheet.md from the
+#                   last sign-off run (TABLE=... another run's table.md), named in RUN
+#   make datasheet-plots RUN="..." [FOLDER=...]   doc/spectrum.png, sndr_levels.png, dc_transfer.png
+#                   from a sign-off run's folder (default build/signoff/sdm); needs
+#                   requirements-plots.txt (matplotlib), outside CI
 #   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py),
 #                   extracted (signoff extract) with fingers joined: build/pex/ota1.spice, sc1.spice
 CONFIG := signoff/sdm.toml
 PDK_ROOT ?= /opt/pdk
 SIM := signoff sim $(CONFIG)
 
-.PHONY: dc test model review crossings signoff readme-table layout
+.PHONY: dc test model model-bench review crossings signoff readme-table datasheet-plots layout
 
 dc: layout
 	$(SIM) dc --corner tt --at vin=0.25
@@ -27,6 +32,9 @@ test:
 
 model:
 	python3 -m model.ideal_loop
+
+model-bench: layout
+	$(SIM) model --corner fast --at temp=125
 
 review: layout
 	mkdir -p doc/results
@@ -41,7 +49,11 @@ signoff: layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 readme-table:
-	tools/readme_table.sh "$(RUN)" $(TABLE)
+	tools/readme_table.sh "$(RUN)" $(or $(TABLE),build/signoff/sdm/spec/table.md) README.md
+	tools/readme_table.sh "$(RUN)" $(or $(TABLE),build/signoff/sdm/spec/table.md) doc/datasheet.md
+
+datasheet-plots:
+	python3 -m tools.datasheet_plots $(or $(FOLDER),build/signoff/sdm) "$(RUN)"
 
 layout:
 	mkdir -p build/gds

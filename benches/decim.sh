@@ -31,30 +31,32 @@ else
 fi
 mkdir -p "$out" || die "can't create $out"
 
+# Compile and run one bench (name, its plusargs, then its sources); it must reach its "NAME done"
+# line. Prints its one summary line, which must match the given pattern.
+run_bench() {
+  local name=$1 plusargs=$2 pattern=$3; shift 3
+  "$iverilog_bin" -g2012 -Wall -o "$out/$name.vvp" -s "$name" "$@" > "$out/$name.compile.log" 2>&1 \
+    || { cat "$out/$name.compile.log" >&2; die "$name: compile failed"; }
+  # shellcheck disable=SC2086
+  "$vvp_bin" -n "$out/$name.vvp" $plusargs > "$out/$name.log" 2>&1 \
+    || { tail -n 20 "$out/$name.log" >&2; die "$name: simulation failed (log: $out/$name.log)"; }
+  grep -qx "$name done" "$out/$name.log" || die "$name: the bench did not reach its end"
+  local summary
+  summary=$(grep -E "^$name $pattern\$" "$out/$name.log") || die "$name: no summary line"
+  [ "$(printf '%s\n' "$summary" | wc -l)" -eq 1 ] || die "$name: more than one summary line"
+  printf '%s\n' "$summary"
+}
+
 # ---- self-checking bench ---------------------------------------------------------------------
-"$iverilog_bin" -g2012 -Wall -o "$out/tb_sinc3.vvp" -s tb_sinc3 \
-  rtl/sinc3.sv model/sdm.sv benches/decim/tb_sinc3.sv > "$out/tb_sinc3.compile.log" 2>&1 \
-  || { cat "$out/tb_sinc3.compile.log" >&2; die "tb_sinc3: compile failed"; }
-"$vvp_bin" -n "$out/tb_sinc3.vvp" +params=model/ideal.params +seed=1 > "$out/tb_sinc3.log" 2>&1 \
-  || { tail -n 20 "$out/tb_sinc3.log" >&2; die "tb_sinc3: simulation failed (log: $out/tb_sinc3.log)"; }
-grep -qx 'tb_sinc3 done' "$out/tb_sinc3.log" || die "tb_sinc3: the bench did not reach its end"
-summary=$(grep -E '^tb_sinc3 failures [0-9]+ words [0-9]+$' "$out/tb_sinc3.log") \
-  || die "tb_sinc3: no summary line"
-[ "$(printf '%s\n' "$summary" | wc -l)" -eq 1 ] || die "tb_sinc3: more than one summary line"
+summary=$(run_bench tb_sinc3 "+params=model/ideal.params +seed=1" 'failures [0-9]+ words [0-9]+' \
+  rtl/sinc3.sv model/sdm.sv benches/decim/tb_sinc3.sv) || exit 1
 failures=$(printf '%s\n' "$summary" | awk '{print $3}')
 listed=$(grep -c '^FAIL ' "$out/tb_sinc3.log")
 [ "$listed" -eq "$failures" ] || die "tb_sinc3: $listed failures listed, $failures counted"
 
 # ---- reset test ------------------------------------------------------------------------------
-"$iverilog_bin" -g2012 -Wall -o "$out/tb_reset.vvp" -s tb_reset \
-  rtl/sinc3.sv benches/decim/tb_reset.sv > "$out/tb_reset.compile.log" 2>&1 \
-  || { cat "$out/tb_reset.compile.log" >&2; die "tb_reset: compile failed"; }
-"$vvp_bin" -n "$out/tb_reset.vvp" > "$out/tb_reset.log" 2>&1 \
-  || { tail -n 20 "$out/tb_reset.log" >&2; die "tb_reset: simulation failed (log: $out/tb_reset.log)"; }
-grep -qx 'tb_reset done' "$out/tb_reset.log" || die "tb_reset: the bench did not reach its end"
-rsummary=$(grep -E '^tb_reset unknowns [0-9]+ edges [0-9]+ words [0-9]+$' "$out/tb_reset.log") \
-  || die "tb_reset: no summary line"
-[ "$(printf '%s\n' "$rsummary" | wc -l)" -eq 1 ] || die "tb_reset: more than one summary line"
+rsummary=$(run_bench tb_reset "" 'unknowns [0-9]+ edges [0-9]+ words [0-9]+' \
+  rtl/sinc3.sv benches/decim/tb_reset.sv) || exit 1
 unknowns=$(printf '%s\n' "$rsummary" | awk '{print $3}')
 
 # ---- figures ---------------------------------------------------------------------------------

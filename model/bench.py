@@ -8,8 +8,9 @@ near 5 kHz, 65536 samples kept after 1024 of run-in, SNDR in 20 kHz. Printed:
   both double-sampled branches, a1 and a2), each the mean of 4 seeds (row mismatch_drop; design
   review R5); the floating branches have no paths, but their plate difference (L1) is in every run;
 - published_sndr_db and published_mismatch_drop_db: the published realization (its c1 and c2
-  double-sampled too, 16 patterns), for the datasheet's comparison (design review P0);
-- quantizer_gain, x1_peak_v, x2_peak_v of the nominal floating run; the block figures;
+  double-sampled too, 16 patterns, one seed each: no row judges it), for the datasheet's
+  comparison (design review P0);
+- quantizer_gain, x1_peak_v, x2_peak_v of the nominal floating run (first seed); the block figures;
 - SNDR against input level (one seed each) in sndr_levels.csv in the run folder, for the datasheet's
   curve: the floating realization without mismatch and with its worst +-1% pattern, and the
   published one with its worst pattern.
@@ -30,7 +31,7 @@ from model.spice import SpiceError, environment
 FS, BAND = 4e6, 20e3
 N, SETTLE = 2 ** 16, 1024
 SEEDS = (1, 2, 3, 4)
-LEVELS_DBFS = (-80, -60, -40, -30, -20, -12, -6, -4, -3, -2, -1)
+LEVELS_DBFS = (-80, -60, -40, -20, -10, -6, -3, -1)
 MISMATCH = 0.01
 TONE_HZ = 5e3
 
@@ -54,8 +55,10 @@ class Records:
         pfile.unlink()
         return sndr_db(bits, FS, BAND, signal_bin=k, strongest=False), x1, x2, gain
 
-    def mean_sndr(self, params):
-        return float(np.mean([self.sndr(params, seed=s)[0] for s in SEEDS]))
+    def mean_sndr(self, params, seeds=SEEDS):
+        """The mean SNDR over the seeds, and the first seed's (sndr, x1 peak, x2 peak, quantizer gain)."""
+        runs = [self.sndr(params, seed=s) for s in seeds]
+        return float(np.mean([r[0] for r in runs])), runs[0]
 
 
 def drop_db(nominal, pattern_sndrs):
@@ -78,16 +81,16 @@ def main():
         params, block = blocks.simulate(folder, header, netlist)
         records = Records(folder)
         sv.write_params(folder, "model.params", params, "parameters of this run (model/blocks.py)")
-        nominal = records.mean_sndr(params)
+        nominal, (_, x1, x2, gain) = records.mean_sndr(params)
         floating_patterns = list(patterns(("a1", "a2")))
-        floating = [records.mean_sndr(with_mismatch(params, **m)) for m in floating_patterns]
+        floating = [records.mean_sndr(with_mismatch(params, **m))[0] for m in floating_patterns]
+        # the published realization, for the datasheet (no row): one seed a pattern
         published = dict(params, published=1)
-        pub_nominal = records.mean_sndr(published)
+        pub_nominal = records.mean_sndr(published, SEEDS[:1])[0]
         published_patterns = list(patterns(("a1", "a2", "c1", "c2")))
-        pub = [records.mean_sndr(with_mismatch(published, **m)) for m in published_patterns]
+        pub = [records.mean_sndr(with_mismatch(published, **m), SEEDS[:1])[0] for m in published_patterns]
         floating_worst = with_mismatch(params, **floating_patterns[int(np.argmin(floating))])
         published_worst = with_mismatch(published, **published_patterns[int(np.argmin(pub))])
-        _, x1, x2, gain = records.sndr(params, seed=SEEDS[0])
         rows = ["level_dbfs,floating_sndr_db,floating_mismatch_sndr_db,published_mismatch_sndr_db"]
         for level in LEVELS_DBFS:
             values = [records.sndr(p, level)[0] for p in (params, floating_worst, published_worst)]

@@ -1,0 +1,123 @@
+"""The datasheet's plots (doc/*.png) from one sign-off run's folder (`make datasheet-plots RUN=...`).
+
+Reads, under FOLDER (a run's build/signoff/sdm, or a copy of it):
+- spec/model/CORNER/model.params and sndr_levels.csv, of the model bench at CORNER (the worst one,
+  fast at 125 C, by default): the spectrum at -6 dBFS (the model rerun here with that run's
+  parameters, seed 1, 65536 samples) and SNDR against input level for both realizations;
+- spec/dc/tt_vin_*/command.log, of the dc bench at tt: the transistors' and the model's
+  triangular-weighted means at the five inputs.
+Writes doc/spectrum.png, doc/sndr_levels.png and doc/dc_transfer.png; each names the run given as
+RUN in its title. Needs matplotlib (requirements-plots.txt); CI does not run it.
+"""
+import argparse
+import csv
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from model import sv
+from model.bench import FS, BAND, N, SETTLE, TONE_HZ
+from model.ideal_loop import VREF
+from model.spectrum import coherent_bin, hann, sndr_db
+
+DOC = Path(__file__).resolve().parents[1] / "doc"
+
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        sys.exit("datasheet_plots: matplotlib is missing (pip install -r requirements-plots.txt)")
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def spectrum(plt, folder, corner, run):
+    params = folder / "spec/model" / corner / "model.params"
+    if not params.is_file():
+        sys.exit(f"datasheet_plots: {params} is missing")
+    with tempfile.TemporaryDirectory() as tmp:
+        tmp = Path(tmp)
+        k = coherent_bin(N, FS, TONE_HZ)
+        bits, *_ = sv.record(sv.compile_model(tmp), params, tmp / "y.txt", N, SETTLE,
+                             amp=10 ** (-6 / 20) * VREF, bin_=k, seed=1)
+    power = np.abs(np.fft.rfft(bits * hann(N))) ** 2
+    full = (N * 0.5 / 2) ** 2  # a full-scale sine (amplitude 1 in bits) through the Hann window
+    freq = np.arange(power.size) * FS / N
+    plt.figure(figsize=(6.4, 3.6))
+    plt.semilogx(freq[1:], 10 * np.log10(power[1:] / full + 1e-30), lw=0.6)
+    plt.axvline(BAND, color="k", ls="--", lw=0.8)
+    plt.ylim(-160, 5)
+    plt.xlabel("frequency (Hz)")
+    plt.ylabel("dBFS (Hann, 65536 points)")
+    plt.title(f"model, {corner}, -6 dBFS at {k * FS / N / 1e3:.2f} kHz: SNDR {sndr_db(bits, FS, BAND, signal_bin=k):.1f} dB\n{run}", fontsize=8)
+    plt.tight_layout()
+    plt.savefig(DOC / "spectrum.png", dpi=110)
+    plt.close()
+
+
+def levels(plt, folder, corner, run):
+    path = folder / "spec/model" / corner / "sndr_levels.csv"
+    if not path.is_file():
+        sys.exit(f"datasheet_plots: {path} is missing")
+    rows = list(csv.DictReader(path.open()))
+    level = [float(r["level_dbfs"]) for r in rows]
+    plt.figure(figsize=(6.4, 3.6))
+    plt.plot(level, [float(r["floating_sndr_db"]) for r in rows], "o-", label="floating (built), no mismatch")
+    plt.plot(level, [float(r["floating_mismatch_sndr_db"]) for r in rows], "^:", label="floating, worst +-1% path mismatch")
+    plt.plot(level, [float(r["published_mismatch_sndr_db"]) for r in rows], "s--", label="published, worst +-1% path mismatch")
+    plt.xlabel("input level (dBFS)")
+    plt.ylabel("SNDR in 20 kHz (dB)")
+    plt.grid(alpha=0.3)
+    plt.legend()
+    plt.title(f"model, {corner}, one noise seed a point\n{run}", fontsize=8)
+    plt.tight_layout()
+    plt.savefig(DOC / "sndr_levels.png", dpi=110)
+    plt.close()
+
+
+def dc_transfer(plt, folder, run):
+    points = []
+    for log in sorted((folder / "spec/dc").glob("tt_vin_*/command.log")):
+        text = log.read_text()
+        found = {name: re.search(rf"^{name} = (\S+)$", text, re.MULTILINE) for name in ("vin_fs", "mean_fs", "model_mean_fs")}
+        if not all(found.values()):
+            sys.exit(f"datasheet_plots: {log} lacks vin_fs, mean_fs or model_mean_fs")
+        points.append(tuple(float(found[n].group(1)) for n in ("vin_fs", "mean_fs", "model_mean_fs")))
+    if len(points) != 5:
+        sys.exit(f"datasheet_plots: {len(points)} dc runs at tt under {folder}, not 5")
+    points.sort()
+    vin, mean, model = (np.array(c) for c in zip(*points))
+    plt.figure(figsize=(6.4, 3.6))
+    plt.plot(vin, 1e3 * (mean - vin), "o-", label="transistors (first integrator extracted)")
+    plt.plot(vin, 1e3 * (model - vin), "s--", label="model, its block simulations")
+    plt.axhline(0, color="k", lw=0.6)
+    plt.xlabel("DC input (FS)")
+    plt.ylabel("weighted 256-sample mean - input (mFS)")
+    plt.grid(alpha=0.3)
+    plt.legend(fontsize=8)
+    plt.title(f"DC transfer at tt\n{run}", fontsize=8)
+    plt.tight_layout()
+    plt.savefig(DOC / "dc_transfer.png", dpi=110)
+    plt.close()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", type=Path, help="the run's build/signoff/sdm")
+    parser.add_argument("run", help="the run's name, printed on each plot")
+    parser.add_argument("--corner", default="fast_temp_125.0")
+    args = parser.parse_args(argv)
+    plt = pyplot()
+    spectrum(plt, args.folder, args.corner, args.run)
+    levels(plt, args.folder, args.corner, args.run)
+    dc_transfer(plt, args.folder, args.run)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,8 +14,12 @@ DRC-clean and LVS-matched, and every whole-modulator row runs them from their ex
 (Magic's extraction with each device's fingers joined, tools/pex_merge.py). On the extracted core
 the DC transfer carries a ~4% gain error from the floating DAC plates' wiring capacitance
 (notes/failures.md): the rows are met, convert_tt only just (0.01999 FS at +0.5 FS against 0.02),
-and its mend is listed in `signoff/pending`. The real-number model and the decimator come next.
-What is not met or not built yet is listed, with its reason, in `signoff/pending` (CI prints it).
+and its mend is listed in `signoff/pending`. A real-number SystemVerilog model (`model/sdm.sv`)
+takes its parameters from block simulations at each corner and judges SNDR and mismatch over long
+records; the `dc` bench runs it beside every whole-modulator transient (model_agreement). A sinc3
+decimator by 100 (`rtl/sinc3.sv`) has a self-checking bench around the model, an Icarus reset test
+and a run through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not
+met is listed, with its reason, in `signoff/pending` (CI prints it).
 
 ## Block diagram
 
@@ -123,24 +127,17 @@ node's common mode 0.288 to 0.293 V (R10).
 
 ## What changed from the published design, and why
 
-- **1.2 V supply**: the kit's thin-oxide devices. Inputs, references and summing nodes sit at
-  0.3 V so the switches there are NMOS; mid-rail switches (REFP, the input tops, X1, VOCM) are
-  transmission gates with 0.35 um NMOS halves, whose lower threshold at slow/-40 C keeps R_on in
-  budget (design review R3).
-- **Single-bit quantizer**: one comparator, no DAC linearity to correct; the loop is placed at the
-  quantizer gain 1/k and the scale k = 0.1 sets X2's swing alone.
-- **Pole placement and the second integrator's DAC**: the published structure with n = 2 takes
-  the second integrator's c1 and c2 through conventional double-sampled branches, whose path
-  mismatch folds fs/2 noise shaped by one integrator only. Here the same pair is rewritten exactly
-  as a floating bilinear branch wb (z^-1 + z^-2) plus a never-switched branch wd (z^-1 - z^-2): the
-  same loop and poles (all at z = 0), and every DAC branch is one capacitor per side. The ideal
-  loop shows the difference at +-1% mismatch (`make model`: floating and published lines).
-- **a1 = b1 = 0.2** (not 0.25): X1 stays within 0.4 V differential at -2 dBFS (0.341 V, model).
+`doc/datasheet.md` says it in full: the 1.2 V supply, the single-bit quantizer, the pole placement
+(a1 = b1 = 0.2 so that X1 stays within 0.4 V), the second integrator's c1/c2 pair rewritten as a
+floating bilinear wb plus a never-switched wd (no DAC path mismatch to fold noise), and the
+floating capacitors built from anti-parallel unit pairs (design review L1).
 
 ## Running it
 
 Tools the project needs: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (0.30, for
-`make layout`), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off command (installed separately; `signoff
+`make layout`), Icarus Verilog (13: the model and the decimator's benches), OpenROAD-flow-scripts
+with OpenROAD and Yosys (the decimator's flow, `$FLOW_HOME`), Python 3 with numpy and pytest
+(matplotlib for `make datasheet-plots` only, `requirements-plots.txt`), GNU make, and `signoff`, the project's sign-off command (installed separately; `signoff
 help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
@@ -152,12 +149,12 @@ The two commands that set up a fresh machine's first runs:
                  # ~28 min alone, 46 min with seven other runs beside it (2026-12-23)
     make test    # the project's own tests (pytest)
 
-Until the real-number model exists, `make dc` prints the figures and the rows convert_tt and
-dc_quarter (met), then the row model_agreement as "not measured" (the same run serves it, and the
-dc bench prints no model_err_fs yet), and so ends with exit status 1 from `signoff sim`; that row
-stands in `signoff/pending`.
+`make dc` runs the dc bench, a command (`model/dc_bench.py`): the model at that corner and input
+from its own block simulations (about a minute), then the transistors; it prints mean_fs, err_fs,
+model_mean_fs and model_err_fs and judges convert_tt, dc_quarter and model_agreement.
 
-`make model` runs the ideal loop; `make review` reruns the design-review benches into
+`make model` runs the ideal loop; `make model-bench` the real-number model's bench at fast, 125 C
+(3 min); `make review` reruns the design-review benches into
 `doc/results/review_runs.md`; `make crossings` runs each block's shortest bench at the crossed
 corners of `corners/crossings.toml` into `doc/crossings.md` (outside CI); `make layout` draws the
 first integrator (`layout/int1.py`: build/gds/ota1.gds, build/gds/sc1.gds and the PNGs in doc/)
@@ -187,12 +184,19 @@ room, and far over the 30 min aim. The per-run time is over budget: a row in `si
 - `benches/`: plain ngspice decks (`sdm_env.spice` is the shared whole-modulator environment,
   `loop_probe.spice` and `loop_phase.spice` the loop benches' probes and held phases).
 - `model/`: the ideal loop, the FFT/SNDR routine and the triangular-weighted mean (product code,
-  tested in `tests/`).
+  tested in `tests/`); the real-number model `sdm.sv` with its record bench `tb_record.sv` and
+  ideal parameters `ideal.params`; `blocks.py` (its parameters from block simulations),
+  `bench.py` and `dc_bench.py` (the `model` and `dc` command benches), `caps.py`, `params.py`,
+  `spice.py`, `sv.py`.
+- `rtl/sinc3.sv`: the decimator; `benches/decim.sh` with `benches/decim/`: its self-checking
+  bench and reset test in Icarus; `flow/`: its run through the kit's stock OpenROAD flow.
 - `layout/int1.py`: the first integrator drawn from the kit's PCells (`make layout`);
   `layout/extract.toml`: the configuration that `make layout` extracts with (not a sign-off one).
 - `signoff/`: the configurations (`sdm.toml`; `ota1.toml` and `sc1.toml` for the drawn blocks),
   the locked limits and `pending`; `corners/crossings.toml`: crossed corners, outside CI.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
+- `doc/datasheet.md`: the datasheet, its PNGs made by `make datasheet-plots` (`tools/datasheet_plots.py`)
+  and `make layout`.
 - `doc/review.md`: the design review's findings and the run that shows each mended;
   `notes/failures.md`: design failures met on the way (cause, fix).
 - `tools/`: `sim_table.sh` (a list of `signoff sim` runs into a table: `make review` with

@@ -304,7 +304,8 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
     -0.25 FS (3.8% low), slow 0.2406 at +0.25 FS. The floating DAC capacitor's plate a takes a
     reference in one phase and the summing node in the next (plate b the other way), so whatever
     capacitance a plate has to VSS is charged to REFP or REFN and then emptied into the summing
-    node: the DAC gives Cd1 (Y(n-1) + Y(n-2)) + Cp Y(n-1), a weight (2 Cd1 + Cp) / (2 Cd1). In the
+    node: the DAC gives Cd1 (Y(n-1) + Y(n-2)) + Cp Y(n-2) (the plate that arrives was charged for
+    the older bit; model/sdm.sv carries it so), a weight (2 Cd1 + Cp) / (2 Cd1) at DC. In the
     extraction each DAC plate net (dap, dbp, dan, dbn) carries 167 to 170 fF to VSS, most of it
     the VSS shield tracks that layout/int1.py runs beside every plate track (1.2 um pitch) so that
     both plates of a branch couple alike (L1). Cp = 167 fF on 2 x 2.5 pF gives 3.3%, with switch
@@ -322,3 +323,31 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   (125 C) against 0.1%; with both extracted, 0.027% / 0.084%. Cause: not analysed (the
   schematic now lacks the summing-node and output capacitance that shapes the step). Open: pending
   until the extracted core runs in the sign-off.
+
+## Real-number model and decimator (model/sdm.sv, model/blocks.py, rtl/sinc3.sv)
+
+- **noise1 on the extracted first integrator.** Run: `signoff sim signoff/sdm.toml noise1 --corner
+  fast` (extracted ota1 and sc1): voided in 10 s. Cause: its split sums each device's noise by the
+  schematic's instance names, which the extraction renumbers. Fix: a parameter split (default 1);
+  with split = 0 the deck prints only the total of the read-out less the bench's own 10 Mohm paths
+  (names of the deck's, not of a cell's), which the model's block simulation uses: 146 uV a
+  sample at fast/125 C extracted, against 164 uV with the split's sum on the schematic (the
+  total also counts the bias block and sc2's switches, which the split leaves out).
+- **meas lines not read as figures.** Seen in the first composed dc deck's log (3 us piece):
+  ngspice writes `x1_peak_v = 2.338041e-01 at= 2.107523e-06`, which the figure pattern of
+  model/spice.py refused, so the dc command would have voided every run after 45 min for want of
+  x1_peak_v. Fix: the pattern takes a trailing `at=`/`from=`/`to=`; a test has that line.
+- **A loop that loses its tone crashed the model bench.** Run: the ideal model with wb = 0.0625 or
+  a2 doubled: model/spectrum.py refused the record (the strongest in-band bin was an idle tone,
+  not the signal's), so a broken circuit would stop the bench instead of reading a low SNDR, and a
+  planted fault would be a crash, not a catch. Fix: `strongest=False` takes the signal at its
+  known bin (test: a tone beside a spur 20 dB stronger reads -20 dB).
+- **A model fault that does not move a row.** Tried on the ideal model: OTA2's DC gain must fall
+  below ~30 (30 dB) before SNDR drops under 76 dB (A0_2 = 50: 78.1 dB, 30: 76.7 dB, 10: 71.5 dB), and
+  OTA1's settling time constant up to 60 ns with a slow slew costs under 1 dB (incomplete linear
+  settling is a gain error), so a halved tail current or a weaker cascode would not fail a model
+  row. Chosen instead (fault_circuit_model): sc2's Cwb drawn from two whole 12.9 um units where two
+  9.1 um half-units belong, wb 0.25 for 0.125; the model reads it from the netlist and SNDR falls
+  to 67.4 to 67.7 dB at the six points of the sndr row (`signoff run --only faults`, 2026-12-23,
+  stopped once the model rows had run), against 77.4 to 78.0 dB clean.
+
