@@ -1,7 +1,8 @@
 # sdm: make targets. The two that set up a fresh machine's first runs:
 #   make dc     the main job: the whole modulator on transistors at tt, DC input +0.25 FS, with
 #               the first integrator drawn and extracted (it runs `make layout` first);
-#               prints the triangular-weighted 256-sample mean (mean_fs) and its error (err_fs)
+#               prints the triangular-weighted 256-sample mean (mean_fs) and its error (err_fs),
+#               and the model's at the same corner and input (model_mean_fs, model_err_fs)
 #   make test   the project's own tests (pytest)
 # Longer runs, each one bench at one corner or a short list of them:
 #   make model      the ideal loop: SQNR, swings, capacitor ratios (model/ideal_loop.py)

@@ -36,23 +36,24 @@ def coefficients(netlist, area):
     cf1 = {s: sc1.cap(f"vg{s}", f"out{s}") for s in "pn"}
     cf2 = {s: sc2.cap(f"vg{s}", f"out{s}") for s in "pn"}
     p = {}
-    # first integrator: input paths A and B, the floating DAC Cd1 (plates da, db)
-    p["a1_p0"] = side_mean(lambda s: sc1.cap(f"ra{s}", f"la{s}") / cf1[s])
-    p["a1_p1"] = side_mean(lambda s: sc1.cap(f"rb{s}", f"lb{s}") / cf1[s])
-    p["b1h"] = side_mean(lambda s: sc1.cap(f"da{s}", f"db{s}") / cf1[s])
-    p["cp1_a"] = side_mean(lambda s: sc1.plate(f"da{s}", f"db{s}") / cf1[s])
-    p["cp1_b"] = side_mean(lambda s: sc1.plate(f"db{s}", f"da{s}") / cf1[s])
-    p["s1"] = side_mean(lambda s: (sc1.cap(f"ra{s}", f"la{s}") + sc1.cap(f"da{s}", f"db{s}")
-                                   + sc1.plate(f"vg{s}", f"out{s}")) / cf1[s])
-    # second integrator: input paths, the floating wb (plates wa, wb), the never-switched wd
-    p["a2_p0"] = side_mean(lambda s: sc2.cap(f"ra{s}", f"la{s}") / cf2[s])
-    p["a2_p1"] = side_mean(lambda s: sc2.cap(f"rb{s}", f"lb{s}") / cf2[s])
-    p["wb"] = side_mean(lambda s: sc2.cap(f"wa{s}", f"wb{s}") / cf2[s])
-    p["wd"] = side_mean(lambda s: sc2.cap(f"vg{s}", f"wd{s}") / cf2[s])
-    p["cp2_a"] = side_mean(lambda s: sc2.plate(f"wa{s}", f"wb{s}") / cf2[s])
-    p["cp2_b"] = side_mean(lambda s: sc2.plate(f"wb{s}", f"wa{s}") / cf2[s])
-    p["s2"] = side_mean(lambda s: (sc2.cap(f"ra{s}", f"la{s}") + sc2.cap(f"wa{s}", f"wb{s}")
-                                   + sc2.cap(f"vg{s}", f"wd{s}") + sc2.plate(f"vg{s}", f"out{s}")) / cf2[s])
+
+    def ratio(sc, cf, f):
+        """A capacitance over Cf, the mean of the P and N sides (f takes the side's letter)."""
+        return side_mean(lambda s: f(sc, s) / cf[s])
+
+    for i, sc, cf, (a, b) in ((1, sc1, cf1, ("da", "db")), (2, sc2, cf2, ("wa", "wb"))):
+        # input paths A and B (double-sampled); the floating branch's plates a and b (L1)
+        p[f"a{i}_p0"] = ratio(sc, cf, lambda n, s: n.cap(f"ra{s}", f"la{s}"))
+        p[f"a{i}_p1"] = ratio(sc, cf, lambda n, s: n.cap(f"rb{s}", f"lb{s}"))
+        p[f"cp{i}_a"] = ratio(sc, cf, lambda n, s: n.plate(f"{a}{s}", f"{b}{s}"))
+        p[f"cp{i}_b"] = ratio(sc, cf, lambda n, s: n.plate(f"{b}{s}", f"{a}{s}"))
+    # the floating DAC Cd1 (b1/2) on the first; the floating wb and the never-switched wd on the second
+    p["b1h"] = ratio(sc1, cf1, lambda n, s: n.cap(f"da{s}", f"db{s}"))
+    p["wb"] = ratio(sc2, cf2, lambda n, s: n.cap(f"wa{s}", f"wb{s}"))
+    p["wd"] = ratio(sc2, cf2, lambda n, s: n.cap(f"vg{s}", f"wd{s}"))
+    # s: all that the summing node sees in a transfer, over Cf (the finite-gain integrator's s)
+    p["s1"] = p["a1_p0"] + p["b1h"] + ratio(sc1, cf1, lambda n, s: n.plate(f"vg{s}", f"out{s}"))
+    p["s2"] = p["a2_p0"] + p["wb"] + p["wd"] + ratio(sc2, cf2, lambda n, s: n.plate(f"vg{s}", f"out{s}"))
     # the published realization's plain and delayed branches of the same loop: c1 = wb + wd, c2 = wb - wd
     for path in ("p0", "p1"):
         p[f"c1_{path}"] = p["wb"] + p["wd"]

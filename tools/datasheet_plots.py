@@ -110,7 +110,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path, help="the run's build/signoff/sdm")
     parser.add_argument("run", help="the run's name, printed on each plot")
-    parser.add_argument("--corner", default="fast_temp_125.0")
+    parser.add_argument("--corner", default="fast_temp_125")
     args = parser.parse_args(argv)
     plt = pyplot()
     spectrum(plt, args.folder, args.corner, args.run)

@@ -8,7 +8,8 @@ unless named otherwise; `make review` renews the table in doc/results/review_run
 - run B: a `signoff sim` of settling at slow after the last bench fix (2026-12-22);
 - run D: the 15 dc decks of the sign-off, taken from `signoff sim` and run by hand, eight at once,
   on 2026-12-23 with the current options (notes/failures.md, L2);
-- run E: the whole `.ci/run` on a clean clone of 2026-12-23 (current options, 5521 s, SIGNOFF OPEN).
+- run E: the whole `.ci/run` on a clean clone of 2026-12-23 (current options, 5521 s, SIGNOFF OPEN);
+- run F: the whole `.ci/run` on a clean clone of commit 51d7de6, 2026-12-23 22:11 (3642 s, SIGNOFF PASS for sdm, ota1 and sc1).
 
 Figures credited to `switches`, `comparator`, `timing` and `noise1` were first read in the block
 designers' runs of those benches; `make review` of 2026-12-23 (current options, 16 min on 8 cores)
@@ -19,15 +20,15 @@ from the designers' run.
 
 | finding | fix in the design | run or test | result so far |
 |---|---|---|---|
-| P0: the published loop with n = 2 folds DAC noise | the second integrator's c1/c2 pair rewritten as a floating bilinear wb plus a never-switched wd (sc2) | the model's `mismatch_drop` row (not built: waits for the real-number model); meanwhile `make model` runs both realizations at +-1% path mismatch | ideal loop (model, 2^16 samples, -6 dBFS): floating 78.7 dB, published 73.9 dB, against 79.6 dB without mismatch. The row itself is pending |
+| P0: the published loop with n = 2 folds DAC noise | the second integrator's c1/c2 pair rewritten as a floating bilinear wb plus a never-switched wd (sc2) | the `model` bench's `mismatch_drop` row (model/bench.py: four sign patterns of +-1% on a1 and a2, each the mean of 4 noise seeds), and the same bench's published realization (c1 and c2 double-sampled too, 16 patterns, one seed each); `make model` for the ideal loop | model with block parameters at each corner (CI run F): floating realization, drop 0 to 0.36 dB at the six points of the row (met, <= 1 dB); published realization 2.8 to 4.1 dB. Ideal loop (model, 2^16 samples, -6 dBFS): floating 78.7 dB, published 73.9 dB at +-1%, against 79.6 dB |
 | R1: X1 swings past OTA1's range | a1 = b1 = 0.2 (not 0.25, see notes/failures.md), Cf1 = 5 C1 | `make model` (x1_peak_m2dbfs_v); `dc` prints x1_peak_v | ideal loop (model): X1 0.341 V, X2 0.339 V at -2 dBFS (limit 0.4). dc at tt, +0.25 FS (schematic): x1_peak_v 0.311 V (run A); over the 15 runs of run D 0.024 to 0.332 V |
 | R2: noise budget did not add up | C1 = 5 pF per side per path; quantization acceptance from the ideal loop | `make model` (sqnr_m6dbfs_db); `noise1` (.noise of the input branch in its sampling configuration, an estimate) | ideal loop (model): 79.6 dB at -6 dBFS, short of the 82 dB acceptance after three attempts (notes/failures.md; listed miss and pending row). noise1 (schematic, estimate): input branch's sampling noise alone gives 92.6 dB at tt and 90.9 dB at fast/125 C; scaled to the plan's ~12 kT/C1 for the whole modulator (x6 of what noise1 counts) that is ~84.8 dB at tt and ~83.1 dB at fast/125 C, against the 84 dB budget: marginal at fast, an estimate, not measured as a whole |
 | R3: mid-rail switches and the comparator off at slow/-40 C | transmission gates with 0.35 um NMOS halves at REFP, inputs, X1, VOCM; NMOS elsewhere; comparator pair at l = 0.5 um | `switches` at slow (-40 and 125 C) and fast; `comparator` at slow | switches (schematic): worst R_on at slow/-40 C: input/REFP TG 861 ohm, X1/VOCM TG 1.70 kohm, sc1 VG/VCM 500 ohm, REFN 391 ohm; tau_dac 3.40 ns (<= 4), tau_in 11.8 ns (<= 15) with the 1 kohm source; at fast/125 C 385 ohm, 406 ohm, 284 ohm. comparator at slow/-40 C: 1.00 ns decision for what the bench named 1 mV but applied as 0.5 mV (L8); 0.93 ns at 1 mV after the fix (<= 3 ns) |
-| R4: CI time unbudgeted | slimmer clkgen/dacdrv (287 to 94 transistors); whole-modulator runs start from a 50 ns supply ramp | the dc runs' times; CI's total | run D (the 15 dc decks of the sign-off by hand, eight at once, 2026-12-23, schematic): 35 to 43 min a run, ~29 min alone (scaled from a 3.1 us piece, an estimate), against the 4 min budget: missed, pending (notes/failures.md). CI's total (run E, `.ci/run` on a clean clone, 2026-12-23): 5521 s on 8 cores, the 15 dc runs 39 to 46 min each, against the 30 min aim. Set 1 (extracted first integrator, fingers joined): 39 to 47 min a run, eight at once; unjoined, 55 to 56 min |
-| R5: good designs print negative figures | t_on floored at 0; settling error as a magnitude; the dc error as a magnitude | `startup` at slow with the 1 ms ramp | startup (schematic, runs A and E): t_on_us = 0 at tt, slow and fast, for both the 1 us and 1 ms ramps (IBP1 7.5 uA at slow, 9.8 uA at tt, 13.4 uA at fast) |
+| R4: CI time unbudgeted | slimmer clkgen/dacdrv (287 to 94 transistors); whole-modulator runs start from a 50 ns supply ramp | the dc runs' times; CI's total | run D (the 15 dc decks of the sign-off by hand, eight at once, 2026-12-23, schematic): 35 to 43 min a run, ~29 min alone (scaled from a 3.1 us piece, an estimate), against the 4 min budget: missed, pending (notes/failures.md). CI's total (run E, `.ci/run` on a clean clone, 2026-12-23): 5521 s on 8 cores, the 15 dc runs 39 to 46 min each, against the 30 min aim. Set 1 (extracted first integrator, fingers joined): 39 to 47 min a run, eight at once; unjoined, 55 to 56 min. Run F (clean-clone CI, the dc bench now a command that writes the same deck): the 15 transistor runs 21 to 27 min each, eight at once, CI 3642 s; still over the 4 min budget and the 30 min aim (pending) |
+| R5: good designs print negative figures | t_on floored at 0; settling error as a magnitude; the dc error as a magnitude | `startup` at slow with the 1 ms ramp; the `model` bench's mismatch_drop, max(0, nominal - worst) with each SNDR the mean of 4 seeds | startup (schematic, runs A and E): t_on_us = 0 at tt, slow and fast, for both the 1 us and 1 ms ramps (IBP1 7.5 uA at slow, 9.8 uA at tt, 13.4 uA at fast). mismatch_drop (model, CI run F): 0.0000 at slow/125 C and tt/-40 C, where the worst pattern read above the nominal (floored), 0.22 to 0.36 dB elsewhere |
 | R6: offset bench at the wrong common mode | equal bench resistors out-to-opposite-input and input-to-ground; CMFB clocked | `ota1_offset` prints vin_cm | ota1_offset at tt, 30 samples (schematic, runs A and E): vin_cm 0.289 to 0.315 V; 3 sigma bound -2.92 mV against +-6 mV |
 | R7: loop benches could not measure the CM loop nor find a DC point | CMFB and CMCTL are ports, joined in int1/int2; the loop benches break DM at the OTA inputs and CM at CMFB/CMCTL (double injection); 10 Mohm bench paths and a fitted vfix set DC | `loop1`, `loop2` at tt, slow, fast, each held phase | loop1 (schematic, `signoff sim` at each corner, 2026-12-23, current options; run E's worst figures are the same): DM PM 112.3 / 111.7 / 88.7 deg at tt / slow / fast, CM PM 92.5 / 92.5 / 91.1 deg; loop2: DM 92.4 / 100.5 / 87.7 deg, CM 99.9 / 104.4 / 98.5 deg. From run A (earlier options): crossovers 19.4 / 15.7 / 34.9 MHz (DM) and 6.0 / 5.7 / 5.6 MHz (CM) for loop1; output CM within 0.2 mV of VOCM, input CM 0.29 to 0.31 V. Both held phases give the same figures (the two paths are symmetric) |
-| R8: DOUT races the decimator | DOUT changes just after DCLK rises; the decimator is to sample on DCLK's falling edge (>= 2 ns later, timing bench) | flow slack with the DOUT input path; a bench case with DOUT changing after DCLK rises | waits for the decimator (not built); model/bitstream_mean.py already reads DOUT at DCLK's falling edge, and its test has DOUT change just after the rising edge |
+| R8: DOUT races the decimator | DOUT changes just after DCLK rises; the decimator is to sample on DCLK's falling edge (>= 2 ns later, timing bench) | benches/decim.sh (the self-checking bench's case late_dout: DOUT driven 0.1 ns after DCLK rises); flow/run.sh (DOUT's input delay from sg13g2_dfrbp_1's clock-to-Q plus the pin buffer, from the kit's Liberty: 0.674 ns slow, 0.158 ns fast) | rtl/sinc3.sv clocks every register on DCLK's falling edge; decim (RTL, `signoff sim`, 2026-12-23): failures 0, the late_dout case included; flow (stock ORFS, OpenSTA per corner, 5% derate, same day): DOUT path setup slack 120.66 ns (slow) and 122.78 ns (fast), hold 125.0 ns and 125.06 ns; the design's worst hold 0.159 ns (fast, the decimation counter) |
 | R9: settling at slow/125 C | OTA1 sized for gm at slow; error measured against the same circuit with a 10x longer phase, per phase step | `settling` at slow, -40 C and 125 C | settling at slow (schematic, `signoff sim` of 2026-12-23 with the current [spice] options): 0.27% at -40 C and 0.44% at 125 C against 0.1%: missed, pending. The bench still switches its DAC bit inside the ending phase (L3, next issue); the OTA's gain-boost doublet (loop1 shows the phase rising from -86 deg at 100 kHz to -68 deg at 10 MHz) is the next suspect, not yet tested |
 | R10: second integrator's common mode | sc2's input plates return to VOCM in the transfer phase | `dc` prints vg2_cm_v | dc (schematic, run D, 15 runs): vg2_cm_v = 0.291 V at tt, 0.293 V at slow, 0.288 V at fast, at every input (VCM 0.3 V) |
 | R11: the DAC could start a phase on the stale bit | clkgen raises the next phase only after DCLK has set its latch; dacdrv gates each DAC line with its phase | `timing` at slow (-40 and 125 C), tt and fast | timing (schematic): margin from Q valid to the first DAC line 1.58 ns at slow/-40 C, 1.96 ns at slow/125 C, 1.34 ns at tt, 1.26 ns at fast; non-overlap 4.29 / 6.15 / 3.70 / 3.77 ns. DAC lines fall 0.25 to 0.45 ns after their phase (the summing-node switch opens first; no overlap with the other phase) |
@@ -43,12 +44,12 @@ that failed stands in signoff/pending), SIGNOFF PASS for ota1 and sc1.
 
 | finding | fix | run | result so far |
 |---|---|---|---|
-| L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing. Set 1, extracted: plates1 0.069 fF at every corner; but each DAC plate carries 167-170 fF to VSS (mostly its shield tracks), which the floating DAC empties into the summing node every phase: a ~4% DAC gain error on the DC transfer (err_fs 0.0191 at -0.5 FS, 0.01999 at +0.5 FS at tt, against 0.02), with no noise folded since the plates stay equal; pending (sc1_dac_plate_wiring) |
+| L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing. Set 1, extracted: plates1 0.069 fF at every corner; but each DAC plate carries 167-170 fF to VSS (mostly its shield tracks), which the floating DAC empties into the summing node every phase: a ~4% DAC gain error on the DC transfer (err_fs 0.0191 at -0.5 FS, 0.01999 at +0.5 FS at tt, against 0.02), with no noise folded since the plates stay equal; pending (sc1_dac_plate_wiring). Model (tests/test_model.py): 15 fF of plate difference on I1 reads 65.8 dB against 79.6 dB (the review's 65.7 dB), equal plates within 0.3 dB; the model takes each plate's parasitic from the netlist signoff simulates (extracted sc1: ~194 fF a plate with every extracted capacitor on it, 0.06 fF apart), so the DC gain error appears in the model too (dc's model_err_fs, CI run F: 0 to 0.0013 FS over the 15 runs, row model_agreement met) |
 | L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid), widened to 16 ns (four sources) with issue 5, after the settling bench stopped 9 ns after an edge at slow/125 C (notes/failures.md). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow). Then on issue 5's circuit the 16 ns setting stopped fast at +0.25 FS at 58.6 us in CI (commit 849f59f, schematic core; attempt 4). Set 1 (the same setting, extracted core with fingers joined): all 15 ran through, 39 to 47 min each, eight at once; the clean-clone CI of commit 47c8515 ran all 15 through too (40 to 50 min each, CI 6151 s) (notes/failures.md) |
 | L3: the settling bench switched the DAC bit inside the ending phase | the bench's bit from a kit flip-flop (sg13g2_dfrbp_1) clocked by clkgen's DCLK, D changing mid-phase; breakpoints after each edge as the dc bench | `settling` at slow, -40 C and 125 C | before (bit from a pulse): 0.27% / 0.44%; after, schematic: 0.0165% / 0.092%; with sc1 extracted (ota1 schematic): 0.0147% / 0.0672%; with sc1 and ota1 both extracted (final sizes, `signoff sim` at 12:03): 0.0266% / 0.0841%, against 0.1%; the sign-off's settling row now runs both as schematics (signoff/sdm.toml), and there (no wire loads) it reads 0.0136% / 0.108%: missed, pending. Set 1 (ota1 and sc1 extracted, fingers joined): 0.0177% at -40 C, 0.0833% at 125 C: met |
 | L4: the loop benches printed a phase margin from any operating point | pm_dm_deg and pm_cm_deg read 0 (an echo names the failed condition) unless the output common mode is within 5 mV of VOCM, the output differential within 5 mV and the loop gain at 1 kHz (a0_dm_db, printed) >= 60 dB; the -35 mV differential at fast was the bench's (switch leakage through its 10 Mohm DC paths): a DC trim cancels it, and a 1 MH in series with each path keeps it off the loop above DC. OTA2 re-sized for gain; an OTA1 re-sizing was returned because it broke settling (notes/failures.md) | `loop1`, `loop2` at tt, slow, fast (sc1 extracted in loop1) | final ota1 (earlier sizes), drawn and extracted: loop1 at fast A0 60.8 dB, PM DM 87.9 deg, CM 91.9 deg (tt and slow of the final ota1 not rerun). With the re-sized ota1 (not kept), loop1: PM DM 103.3 / 103.7 / 85.2 deg, CM 90.8 / 89.3 / 90.0 deg, A0 72.3 / 73.8 / 66.9 dB at tt / slow / fast, output CM within 0.24 mV, DM within 0.11 mV; loop2: DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7, A0 70.4 / 72.3 / 64.6 dB. Before the re-sizing, with the mended bench, ota2 read 56.9 dB at fast: it would have failed. Set 1 (ota1 and sc1 extracted): loop1 A0 66.3 / 67.8 / 60.9 dB, PM DM 106.8 / 106.2 / 88.5 deg, CM 93.1 / 91.6 / 92.2 deg at tt / slow / fast; loop2 A0 70.4 / 72.3 / 64.6 dB, PM DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7 |
 | L5: the stale-bit margin could not go negative | margin = first closing of any DAC line after the ending phase falls, less the time Q is valid; a line that closes and opens again within the gap is counted (dac_glitches) and voids the margin | `timing` at slow and fast | schematic: margin 1.71 ns at slow, 1.34 ns at fast; dac_glitches 0 at both |
 | L6: DOUT and DCLK were internal nodes on the pins | kit buffers (sg13g2_buf_2) from Q to DOUT and from clkgen's DCK to DCLK inside `sdm` (top/sdm.spice) | `timing` with the buffers and the pins loaded as the decimator loads them (DOUT into a kit flip-flop's D sampled on DCLK's fall through an inverter, 20 fF of wire on each pin); decim_sample_errors counts gaps where that flip-flop does not hold the new bit | schematic: margin as L5 (1.71 / 1.34 ns), decim_sample_errors 0 at fast; the whole modulator with the buffers: dc at tt, +0.25 FS, err_fs 0.00024 (28 min alone) |
-| L7: thermal noise left too little margin | noise1 covers the whole first integrator held in each phase and prints each source's share from the charge it leaves on the capacitors (sampling C1; transfer C1 and Cd1, whose noise returns through (1+z^-1); the OTA), an estimate; OTA1's boost amplifiers, current sources and cascodes re-sized (L = 4 um sources), then returned | `noise1` at fast/125 C (`--schematic`: it names sc1's devices) | estimate (schematic), with the re-sized ota1: input branch 88.15 dB, DAC 90.73 dB, OTA 86.73 dB (83.5 dB with the earlier sizes, which are kept: the re-sizing broke settling), total 83.47 dB (81.6 dB as kept) against 86 dB: missed, pending. The input branch and DAC alone cap the total at 86.2 dB with C1 = 5 pF: 86 dB needs ~1.8x the capacitors and a quieter OTA (notes/failures.md) |
+| L7: thermal noise left too little margin | noise1 covers the whole first integrator held in each phase and prints each source's share from the charge it leaves on the capacitors (sampling C1; transfer C1 and Cd1, whose noise returns through (1+z^-1); the OTA), an estimate; OTA1's boost amplifiers, current sources and cascodes re-sized (L = 4 um sources), then returned | `noise1` at fast/125 C (`--schematic`: it names sc1's devices) | estimate (schematic), with the re-sized ota1: input branch 88.15 dB, DAC 90.73 dB, OTA 86.73 dB (83.5 dB with the earlier sizes, which are kept: the re-sizing broke settling), total 83.47 dB (81.6 dB as kept) against 86 dB: missed, pending. The input branch and DAC alone cap the total at 86.2 dB with C1 = 5 pF: 86 dB needs ~1.8x the capacitors and a quieter OTA (notes/failures.md). The model's noise (noise1's total with split = 0, on the extracted core; it also counts the bias block and sc2's switches): 112 to 146 uV a sample referred to the input, and the model's SNDR with it 77.4 to 78.0 dB at the six points of the sndr row (CI run F, model), against 76 dB |
 | L8: the comparator bench applied 0.5 mV, not the 1 mV it names | value mended: +-vd/2 a side, +-vd = 1 mV differential | `comparator` at slow | schematic: 0.93 ns decision for 1 mV at slow/-40 C (<= 3 ns); R3's 1.00 ns was at 0.5 mV |
-| L9: the plan's 82 dB quantization acceptance was wrong | budget rebased on the ideal loop's 79.5 dB (architecture section 4); the locked rows are unchanged | `make model` | ideal loop (model, run C): 79.6 dB at -6 dBFS; the three recorded attempts stand, and the pending row ideal_loop_sqnr_82db stays printed as unmet with that figure |
+| L9: the plan's 82 dB quantization acceptance was wrong | budget rebased on the ideal loop's 79.5 dB (architecture section 4); the locked rows are unchanged | `make model` | ideal loop (model, run C): 79.6 dB at -6 dBFS; the three recorded attempts stand, and the pending row ideal_loop_sqnr_82db stays printed as unmet with that figure. The model's effective quantizer gain (least squares, sum |X2| / sum X2^2): 12.4 to 12.5 per volt at -6 dBFS (CI run F, model), against the 10 the poles are placed at |

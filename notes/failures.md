@@ -250,6 +250,14 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
     ngspice repeats a deck's trajectory exactly, so the clean-clone CI of the same files runs the
     same 15 trajectories. What holds is the whole set as it stands: a later change of any block
     in these decks needs the set run again.
+  - *The same set once the dc bench became a command (issue 6).* model/dc_bench.py writes
+    benches/dc.sp as signoff wrote it (header, netlist, the deck with its includes in place); a 3 us
+    piece of the tt deck gave X1 and DOUT byte for byte as signoff's own deck did. The clean-clone
+    CI run F (commit 51d7de6, 2026-12-23 22:11) ran all 15 through with the same err_fs to the last
+    digit, 21 to 27 min each (eight at once), CI 3642 s. Why the runs took half the time of the
+    deck bench's 40 to 50 min was not analysed (the decks agree but for comments, joined
+    continuation lines and the order of subcircuit definitions; the run folder's .spiceinit is
+    the project's, model/spice.py).
   The run time stays over the R4 budget (next entry).
 - **Whole-modulator run time over the 4 min budget (review R4).** Run: dc at tt, +0.25 FS, 72 us:
   ~40 s of CPU per simulated us with the first clkgen/dacdrv (565 transistors, reltol 1e-4), 8 s/us
