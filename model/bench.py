@@ -24,7 +24,7 @@ import numpy as np
 
 from model import blocks, sv
 from model.ideal_loop import VREF
-from model.params import with_mismatch
+from model.params import with_mismatch, write
 from model.spectrum import coherent_bin, sndr_db
 from model.spice import SpiceError, environment
 
@@ -46,7 +46,7 @@ class Records:
 
     def sndr(self, params, level_dbfs=-6, seed=1):
         self.count += 1
-        pfile = sv.write_params(self.folder, f"p{self.count}.params", params)
+        pfile = write(self.folder / f"p{self.count}.params", params)
         k = coherent_bin(N, FS, TONE_HZ)
         amp = 10 ** (level_dbfs / 20) * VREF
         bits, x1, x2, gain = sv.record(self.vvp, pfile, self.folder / f"y{self.count}.txt", N, SETTLE,
@@ -80,7 +80,7 @@ def main():
         folder, header, netlist = environment()
         params, block = blocks.simulate(folder, header, netlist)
         records = Records(folder)
-        sv.write_params(folder, "model.params", params, "parameters of this run (model/blocks.py)")
+        write(folder / "model.params", params, "parameters of this run (model/blocks.py)")
         nominal, (_, x1, x2, gain) = records.mean_sndr(params)
         floating_patterns = list(patterns(("a1", "a2")))
         floating = [records.mean_sndr(with_mismatch(params, **m))[0] for m in floating_patterns]

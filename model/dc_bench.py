@@ -17,6 +17,7 @@ import sys
 
 from model import blocks, bitstream_mean, sv
 from model.ideal_loop import VREF
+from model.params import write
 from model.spice import SpiceError, compose, environment, run
 from model.weighted_mean import LENGTH, BitstreamError, weighted_mean
 
@@ -35,7 +36,7 @@ def vin_fs():
 
 
 def model_mean(folder, params, vin):
-    pfile = sv.write_params(folder, "model.params", params, "parameters of this run (model/blocks.py), noise off")
+    pfile = write(folder / "model.params", params, "parameters of this run (model/blocks.py), noise off")
     bits, _, _, _ = sv.record(sv.compile_model(folder), pfile, folder / "model_dout.txt",
                               LENGTH, DECISIONS - LENGTH, dc=vin * VREF)
     return weighted_mean(bits)

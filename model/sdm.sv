@@ -29,7 +29,7 @@
 //     |D| <= sr tau:            delivered = D (1 - exp(-t_settle/tau))
 //     t0 = |D|/sr - tau <= T:    delivered = D - sign(D) sr tau exp(-(t_settle - t0)/tau)
 //     otherwise:                 delivered = sign(D) sr t_settle
-// Noise: one seeded Gaussian per sample added to U, of standard deviation sigma_in (volts
+// Noise: one seeded Gaussian per sample added to U, of standard deviation sigma_in_v (volts
 // differential, referred to the input): the first integrator's kT/C and OTA noise, an estimate
 // scaled from .noise runs (ngspice has no periodic noise analysis). The second integrator's noise
 // is shaped by the first and is not modelled.
@@ -47,19 +47,17 @@ module sdm_model (
   output real  x1,      // first integrator output, volts differential
   output real  x2       // second integrator output, volts differential
 );
-  localparam int NPAR = 27;
+  localparam int NPAR = 28;
   // The parameter names, in the order of par[] below.
   string names [NPAR] = '{
     "vref_v", "published",
     "a1_p0", "a1_p1", "b1h", "cp1_a", "cp1_b", "s1", "a0_1", "tau1_s", "sr1_v_per_s",
     "a2_p0", "a2_p1", "wb", "wd", "cp2_a", "cp2_b", "c1_p0", "c1_p1", "c2_p0", "c2_p1",
     "s2", "a0_2", "tau2_s", "sr2_v_per_s",
-    "t_settle_s", "vos_cmp_v"
+    "t_settle_s", "vos_cmp_v", "sigma_in_v"
   };
   real par [NPAR];
   bit  seen [NPAR];
-  real sigma_in;
-  bit  seen_sigma;
   integer seed;
 
   // ---- reading the parameter file --------------------------------------------------------------
@@ -77,7 +75,6 @@ module sdm_model (
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "sdm_model: parameter file %s can't be opened", file);
     lineno = 0;
-    seen_sigma = 0;
     for (int i = 0; i < NPAR; i++) seen[i] = 0;
     while (!$feof(fd)) begin
       line = "";
@@ -90,25 +87,19 @@ module sdm_model (
       if (n <= 0 || name == "") continue;  // a blank or comment line
       if (n != 3 || eq != "=") $fatal(1, "sdm_model: %s line %0d is not `name = number`: %s", file, lineno, line);
       if (value != value) $fatal(1, "sdm_model: %s line %0d: %s is not a number", file, lineno, name);
-      if (name == "sigma_in_v") begin
-        if (seen_sigma) $fatal(1, "sdm_model: %s gives sigma_in_v twice", file);
-        sigma_in = value; seen_sigma = 1;
-        continue;
-      end
       k = index_of(name);
       if (k < 0) $fatal(1, "sdm_model: %s line %0d: unknown parameter %s", file, lineno, name);
       if (seen[k]) $fatal(1, "sdm_model: %s gives %s twice", file, name);
       par[k] = value; seen[k] = 1;
     end
     $fclose(fd);
-    if (!seen_sigma) $fatal(1, "sdm_model: %s lacks parameter sigma_in_v", file);
     for (int i = 0; i < NPAR; i++) if (!seen[i]) $fatal(1, "sdm_model: %s lacks parameter %s", file, names[i]);
     if (par[1] != 0 && par[1] != 1) $fatal(1, "sdm_model: published is 0 (floating) or 1 (published), not %g", par[1]);
     for (int i = 0; i < NPAR; i++)
       if ((names[i] == "a0_1" || names[i] == "a0_2" || names[i] == "tau1_s" || names[i] == "tau2_s" ||
            names[i] == "sr1_v_per_s" || names[i] == "sr2_v_per_s" || names[i] == "t_settle_s") && !(par[i] > 0))
         $fatal(1, "sdm_model: %s must be positive, not %g", names[i], par[i]);
-    if (sigma_in < 0) $fatal(1, "sdm_model: sigma_in_v must not be negative, not %g", sigma_in);
+    if (par[27] < 0) $fatal(1, "sdm_model: sigma_in_v must not be negative, not %g", par[27]);
   end
 
   // ---- the loop -------------------------------------------------------------------------------
@@ -161,7 +152,7 @@ module sdm_model (
       x2 = integrate(x2, t2, par[21], par[22], par[23], par[24], par[25]);
       y2 = y1;
       y1 = (x2 + par[26] >= 0.0) ? 1.0 : -1.0;
-      u1 = u + sigma_in * gauss();
+      u1 = u + par[27] * gauss();
       odd = !odd;
       dout <= #1 (y1 > 0.0);
     end

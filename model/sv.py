@@ -5,8 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-from model import params as parameters
-
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("model/sdm.sv", "model/tb_record.sv")
 
@@ -54,7 +52,3 @@ def record(vvp, params_file, out, n, settle, dc=None, amp=None, bin_=None, seed=
     if bits.size != n or not np.isin(bits, (0, 1)).all():
         raise ModelError(f"the model wrote {bits.size} decisions to {out}, not {n} of 0 or 1")
     return 2.0 * bits - 1.0, figures["x1_peak_v"], figures["x2_peak_v"], figures["quantizer_gain"]
-
-
-def write_params(folder, name, params, comment=""):
-    return parameters.write(Path(folder) / name, params, comment)
