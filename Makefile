@@ -49,12 +49,16 @@ crossings:
 signoff: layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
+# RUN reaches the scripts through the environment ("$$RUN"), never pasted into the recipe, so
+# backticks in a run's name stay text (a $ must be written $$, as make reads it first)
+export RUN
+
 readme-table:
-	tools/readme_table.sh "$(RUN)" $(or $(TABLE),build/signoff/sdm/spec/table.md) README.md
-	tools/readme_table.sh "$(RUN)" $(or $(TABLE),build/signoff/sdm/spec/table.md) doc/datasheet.md
+	tools/readme_table.sh "$$RUN" $(or $(TABLE),build/signoff/sdm/spec/table.md) README.md
+	tools/readme_table.sh "$$RUN" $(or $(TABLE),build/signoff/sdm/spec/table.md) doc/datasheet.md
 
 datasheet-plots:
-	python3 -m tools.datasheet_plots $(or $(FOLDER),build/signoff/sdm) "$(RUN)"
+	python3 -m tools.datasheet_plots $(or $(FOLDER),build/signoff/sdm) "$$RUN"
 
 layout:
 	mkdir -p build/gds
