@@ -137,7 +137,8 @@ sample for the first integrator's kT/C and OTA noise. The `model` and `dc` bench
 parameters at their own corner from block simulations (`model/blocks.py`): sc1's and sc2's
 capacitors read from the simulated netlist (sc1 extracted), `benches/ota_ac.sp` for each OTA's gain
 at full swing, its loop's crossover and current, and `benches/noise1.sp` for the noise (an estimate
-from .noise: ngspice has no periodic noise analysis; it counts the bias block and the load too).
+from .noise: ngspice has no periodic noise analysis; it counts the bias block and the load too;
+the `dc` bench leaves it out and runs the model noiseless, as ngspice's transient is).
 The comparator's offset is 0 there: the nominal circuit is symmetric and no mismatch is drawn.
 
 Tests (`tests/test_model.py`): the ideal parameters reproduce the ideal loop of
