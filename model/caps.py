@@ -8,12 +8,14 @@ and, in a schematic, `cparasitic` wire and plate loads. Parasitics between the t
 floating capacitor add to it; the rest of a plate's parasitics are counted as to ground (an
 estimate: the nets at their other ends are references, supplies or held nodes).
 """
+import math
 import re
 from collections import defaultdict
 from pathlib import Path
 
+from tools.pex_merge import PexError, value
+
 CP_PER_UM = 40e-18
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class CapsError(ValueError):
@@ -21,11 +23,11 @@ class CapsError(ValueError):
 
 
 def number(text):
-    """A SPICE number with its scale suffix ('28.8u', '2.97f', '6.242e-17')."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
-    if not match:
-        raise CapsError(f"{text!r} is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+    """A SPICE number with its scale suffix ('28.8u', '2.97f', '6.242e-17'): tools/pex_merge.py's reader."""
+    try:
+        return value(text)
+    except PexError as error:
+        raise CapsError(str(error)) from None
 
 
 def carea(header):
@@ -40,14 +42,10 @@ def carea(header):
     body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", lib.read_text(), re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not body:
         raise CapsError(f"{lib} has no section {section}")
-    value = re.search(r"cap_carea\s*=\s*([0-9.eE+-]+(?:\s*\*\s*[0-9.eE+-]+)?)", body.group(1))
-    if not value:
+    found = re.search(r"cap_carea\s*=\s*([0-9.eE+-]+(?:\s*\*\s*[0-9.eE+-]+)?)", body.group(1))
+    if not found:
         raise CapsError(f"section {section} of {lib} sets no cap_carea")
-    factors = [float(part) for part in value.group(1).split("*")]
-    result = 1.0
-    for factor in factors:
-        result *= factor
-    return result
+    return math.prod(float(part) for part in found.group(1).split("*"))
 
 
 def subckt(netlist, name):
