@@ -11,7 +11,6 @@ RUN in its title. Needs matplotlib (requirements-plots.txt); CI does not run it.
 """
 import argparse
 import csv
-import re
 import sys
 import tempfile
 from pathlib import Path
@@ -21,7 +20,8 @@ import numpy as np
 from model import sv
 from model.bench import FS, BAND, N, SETTLE, TONE_HZ
 from model.ideal_loop import VREF
-from model.spectrum import coherent_bin, hann, sndr_db
+from model.spectrum import coherent_bin, power_spectrum, sndr_db
+from model.spice import figures
 
 DOC = Path(__file__).resolve().parents[1] / "doc"
 
@@ -45,7 +45,7 @@ def spectrum(plt, folder, corner, run):
         k = coherent_bin(N, FS, TONE_HZ)
         bits, *_ = sv.record(sv.compile_model(tmp), params, tmp / "y.txt", N, SETTLE,
                              amp=10 ** (-6 / 20) * VREF, bin_=k, seed=1)
-    power = np.abs(np.fft.rfft(bits * hann(N))) ** 2
+    power = power_spectrum(bits)
     full = (N * 0.5 / 2) ** 2  # a full-scale sine (amplitude 1 in bits) through the Hann window
     freq = np.arange(power.size) * FS / N
     plt.figure(figsize=(6.4, 3.6))
@@ -83,11 +83,11 @@ def levels(plt, folder, corner, run):
 def dc_transfer(plt, folder, run):
     points = []
     for log in sorted((folder / "spec/dc").glob("tt_vin_*/command.log")):
-        text = log.read_text()
-        found = {name: re.search(rf"^{name} = (\S+)$", text, re.MULTILINE) for name in ("vin_fs", "mean_fs", "model_mean_fs")}
-        if not all(found.values()):
+        found = figures(log.read_text())
+        names = ("vin_fs", "mean_fs", "model_mean_fs")
+        if not all(n in found for n in names):
             sys.exit(f"datasheet_plots: {log} lacks vin_fs, mean_fs or model_mean_fs")
-        points.append(tuple(float(found[n].group(1)) for n in ("vin_fs", "mean_fs", "model_mean_fs")))
+        points.append(tuple(found[n] for n in names))
     if len(points) != 5:
         sys.exit(f"datasheet_plots: {len(points)} dc runs at tt under {folder}, not 5")
     points.sort()
