@@ -20,7 +20,7 @@ xbias vdda 0 ibp1 ibp2 vcasn vcasp vocm bias
 XMibp2 ibp2 ibp2 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xsc vdda 0 inp inn refp refn vcm vgp vgn outp outn ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b sc1
-xota vdda 0 ginp ginn outp outn ibp1 vcasn vcasp vocm ph1 ph1_b ph2 ph2_b cmfb cmctl ota1
+xota vdda 0 ginp ginn outp outn ibp1 vocm ph1 ph1_b ph2 ph2_b cmfb cmctl ph1 ph1_b ph2 ph2_b ota1
 xload vdda 0 outp outn refp refn vcm vocm vg2 vg2 o2 o2 ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b sc2
 Vvg2 vg2 0 0.3

@@ -49,7 +49,7 @@ XMibp2 ibp2 ibp2 vdda vdda sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.5
 xsc vdda 0 inp inn refp refn vcm vgp vgn outp outn ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b sc1
 * VGP drives the OTA's INN, VGN its INP (top/int1.spice); CMFB joined to CMCTL as in int1
-xota vdda 0 vgn vgp outp outn ibp1 vcasn vcasp vocm ph1 ph1_b ph2 ph2_b cmfb cmfb ota1
+xota vdda 0 vgn vgp outp outn ibp1 vocm ph1 ph1_b ph2 ph2_b cmfb cmfb ph1 ph1_b ph2 ph2_b ota1
 xload vdda 0 outp outn refp refn vcm vocm vg2 vg2 o2 o2 ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b sc2
 Vvg2 vg2 0 0.3
@@ -225,66 +225,90 @@ while phase >= 0
   set vdacv = $&v_dac
 * OTA: every MOS of ota1 (its CMFB switches included)
   let v_ota = 0
-  let v_ota = v_ota + "onoise_total_n.xota.xmn1a.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn1a.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmn1b.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn1b.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmn2a.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn2a.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmn2b.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn2b.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmc1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmc1.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmc2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmc2.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmb2c.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmb2c.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmb2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmb2.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmal11.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal11.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmal12.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal12.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmal21.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal21.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xmal22.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal22.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa11n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa11n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa12n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa12n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa13n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa13n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa14n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa14n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa21n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa21n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa22n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa22n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa23n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa23n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsa24n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa24n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb11n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb11n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb12n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb12n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb13n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb13n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb14n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb14n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb21n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb21n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb22n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb22n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb23n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb23n.nsg13_lv_nmos_ididedge"^2
-  let v_ota = v_ota + "onoise_total_n.xota.xsb24n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb24n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmb0.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmb0.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmb0c.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmb0c.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmt.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmt.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xm1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xm1.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xm2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xm2.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcia1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcia1.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcia2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcia2.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcib1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcib1.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcib2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcib2.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmn1a.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn1a.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmn1b.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn1b.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmn2a.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn2a.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmn2b.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmn2b.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcfa1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcfa1.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcfa2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcfa2.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcfb1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcfb1.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcfb2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcfb2.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmc1.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmc1.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmc2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmc2.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmp1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmp1.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmp2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmp2.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcpa1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcpa1.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcpa2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcpa2.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcpb1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcpb1.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcpb2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcpb2.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmpc1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmpc1.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmpc2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmpc2.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmb1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmb1.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmb1c.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmb1c.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmb2c.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmb2c.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmb2.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmb2.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmat1.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmat1.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xma11.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xma11.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xma12.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xma12.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmal11.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal11.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmal12.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal12.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xmat2.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmat2.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xma21.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xma21.nsg13_lv_pmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xma22.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xma22.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmal21.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal21.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmal22.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmal22.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcga1n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcga1n.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcga1p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcga1p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcga2n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcga2n.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcga2p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcga2p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcgb1n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcgb1n.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcgb1p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcgb1p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcgb2n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xcgb2n.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xcgb2p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xcgb2p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmbn.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmbn.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmdn.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmdn.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmbp.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xmbp.nsg13_lv_nmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xmdp.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xmdp.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa11n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa11n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa11p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa11p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa12n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa12n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa12p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa12p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa13n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa13n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa13p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa13p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa14n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa14n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa14p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa14p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa21n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa21n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa21p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa21p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa22n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa22n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa22p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa22p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa23n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa23n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa23p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa23p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsa24n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsa24n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsa24p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsa24p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb11n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb11n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb11p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb11p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb12n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb12n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb12p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb12p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb13n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb13n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb13p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb13p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb14n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb14n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb14p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb14p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb21n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb21n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb21p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb21p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb22n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb22n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb22p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb22p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb23n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb23n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb23p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb23p.nsg13_lv_pmos_ididedge"^2
+  let v_ota = v_ota + "onoise_total_n.xota.xsb24n.nsg13_lv_nmos_idid"^2 + "onoise_total_n.xota.xsb24n.nsg13_lv_nmos_ididedge"^2
   let v_ota = v_ota + "onoise_total_n.xota.xsb24p.nsg13_lv_pmos_idid"^2 + "onoise_total_n.xota.xsb24p.nsg13_lv_pmos_ididedge"^2
   set votav = $&v_ota
 * shares referred to the input, differential, per sample (V^2)

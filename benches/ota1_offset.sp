@@ -5,8 +5,15 @@ ota1_offset: input-referred offset of ota1 at 0.3 V input common mode, CMFB cloc
 * both resistors keep the feedback factor flat (0.5) so the loop is as stable as in the integrator;
 * 2 pF per output stands for the next stage. CMFB joined to CMCTL and clocked by non-overlapping
 * PH1/PH2 (2 MHz) from kit inverters fed by pulse sources. DC read as the mean of the last 2 us
-* of a 16 us transient.
-.param vdd=1.2 vddd=1.2
+* of a 16 us transient (four whole clock periods).
+* The chopper (ota1's ports CHA, CHA_B, CHB, CHB_B, each from a kit inverter):
+*  chop = 0 (the default, row ota1_offset): held in state A (CHA high, CHB low) while the CMFB is
+*    clocked, so vos_mv is the OTA's own offset before any trim, as the specification defines it;
+*  chop = 1: clocked as in the integrator (CHA = PH1, CHB = PH2); the offset then alternates in
+*    sign every phase, the bench's 2 us feedback time constant averages it, and vos_mv is the
+*    chopper's residual offset (charge injection and clock feedthrough of its switches against
+*    their mismatch): a figure for the model and the datasheet, judged by no row.
+.param vdd=1.2 vddd=1.2 chop=0
 .include cells/bias.spice
 .include cells/ota1.spice
 .include sg13g2_stdcell.spice
@@ -23,12 +30,20 @@ XD1 ph1 c1 vddd 0 sg13g2_inv_4
 XD2 ph1b ph1 vddd 0 sg13g2_inv_4
 XD3 ph2 c2 vddd 0 sg13g2_inv_4
 XD4 ph2b ph2 vddd 0 sg13g2_inv_4
+* the chopper's controls: the phases' pulses (chop = 1) or fixed levels for state A (chop = 0),
+* into kit inverters like the phases'
+Bca cas 0 v = {chop} * v(c1)
+Bcb cbs 0 v = {chop} * v(c2) + (1 - {chop}) * {vddd}
+XD5 cha cas vddd 0 sg13g2_inv_4
+XD6 chab cha vddd 0 sg13g2_inv_4
+XD7 chb cbs vddd 0 sg13g2_inv_4
+XD8 chbb chb vddd 0 sg13g2_inv_4
 
 XB vdda 0 ibp1 ibp2 vcasn vcasp vocm bias
 * ota2's bias input is loaded by a diode as in the modulator (a PMOS like ota2's IBP diode)
 XMI2 ibp2 ibp2 vdda vdda sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
-X1 vdda 0 inp inn outp outn ibp1 vcasn vcasp vocm ph1 ph1b ph2 ph2b cmfb cmfb ota1
+X1 vdda 0 inp inn outp outn ibp1 vocm ph1 ph1b ph2 ph2b cmfb cmfb cha chab chb chbb ota1
 RFP outn inp 200k
 RFN outp inn 200k
 RGP inp 0 200k

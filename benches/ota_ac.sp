@@ -34,14 +34,14 @@ VP2B ph2b 0 {vddd}
 
 XB vdda_b 0 ibp1 ibp2 vcasn vcasp vocm bias
 
-* ---------------- ota1: Cf1 = 25 pF, 7.5 pF input side, 2 pF extra load --------------------
-X1 vdda_1 0 g1p g1n o1p o1n ibp1 vcasn vcasp vocm ph1 ph1b ph2 ph2b cm1 cm1 ota1
+* ---------------- ota1: Cf1 = 45 pF, 13.5 pF input side (C1 + Cd1), 2 pF extra load --------------
+X1 vdda_1 0 g1p g1n o1p o1n ibp1 vocm ph1 ph1b ph2 ph2b cm1 cm1 ph1 ph1b ph2 ph2b ota1
 VT1P g1p s1p dc 0 ac 0.5
 VT1N g1n s1n dc 0 ac 0.5 180
-XCF1P s1p o1n cap_cmim w=129u l=129u
-XCF1N s1n o1p cap_cmim w=129u l=129u
-XCI1P s1p vcm cap_cmim w=70.7u l=70.7u
-XCI1N s1n vcm cap_cmim w=70.7u l=70.7u
+XCF1P s1p o1n cap_cmim w=173u l=173u
+XCF1N s1n o1p cap_cmim w=173u l=173u
+XCI1P s1p vcm cap_cmim w=94.9u l=94.9u
+XCI1N s1n vcm cap_cmim w=94.9u l=94.9u
 XCL1P o1p 0 cap_cmim w=36.5u l=36.5u
 XCL1N o1n 0 cap_cmim w=36.5u l=36.5u
 RF1P o1n s1p 1G

@@ -22,7 +22,7 @@ XIA1 pa1 0 va 0 sg13g2_inv_4
 XIA2 pa1b pa1 va 0 sg13g2_inv_4
 XIA3 pa2b 0 va 0 sg13g2_inv_4
 XIA4 pa2 pa2b va 0 sg13g2_inv_4
-XA1 va 0 ga1p ga1n a1p a1n oa1 vcna vcpa vocma pa1 pa1b pa2 pa2b ca1 ca1 ota1
+XA1 va 0 ga1p ga1n a1p a1n oa1 vocma pa1 pa1b pa2 pa2b ca1 ca1 pa1 pa1b pa2 pa2b ota1
 XA2 va 0 ga2p ga2n a2p a2n oa2 vcna vcpa vocma pa1 pa1b pa2 pa2b ca2 ca2 ota2
 * OTA inputs held at the summing-node level through the integrators' 1 Gohm-like DC paths
 RA1P a1n ga1p 1Meg
@@ -45,7 +45,7 @@ XIB1 pb1 0 vb 0 sg13g2_inv_4
 XIB2 pb1b pb1 vb 0 sg13g2_inv_4
 XIB3 pb2b 0 vb 0 sg13g2_inv_4
 XIB4 pb2 pb2b vb 0 sg13g2_inv_4
-XB1 vb 0 gb1p gb1n b1p b1n ob1 vcnb vcpb vocmb pb1 pb1b pb2 pb2b cb1 cb1 ota1
+XB1 vb 0 gb1p gb1n b1p b1n ob1 vocmb pb1 pb1b pb2 pb2b cb1 cb1 pb1 pb1b pb2 pb2b ota1
 XB2 vb 0 gb2p gb2n b2p b2n ob2 vcnb vcpb vocmb pb1 pb1b pb2 pb2b cb2 cb2 ota2
 RB1P b1n gb1p 1Meg
 RB1N b1p gb1n 1Meg

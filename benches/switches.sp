@@ -5,9 +5,9 @@ switches: on resistance of each switch type of sc1 and sc2 at its node voltage (
 * sit at the node voltage (ideal source on one side: it measures the switch alone).
 * R_on is small-signal at that operating point: a 1 A AC current into the floating terminal at
 * 1 Hz reads |v| = R_on in ohms (junction capacitances are negligible at 1 Hz).
-* tau figures use the nominal capacitors: tau_in = (1 kohm source + worst input TG + VCM switch) * 5 pF;
-* tau_dac = (REFP TG + VG switch) * 2.5 pF (the REFN path is lower); tau_x1 = (worst X1 TG +
-* VCM switch) * 1 pF; tau_sum1 = (VG + short/2) * 5 pF (differential transfer of sc1's input
+* tau figures use the nominal capacitors: tau_in = (1 kohm source + worst input TG + VCM switch) * 9 pF;
+* tau_dac = (REFP TG + VG switch) * 4.5 pF (the REFN path is lower); tau_x1 = (worst X1 TG +
+* VCM switch) * 1 pF; tau_sum1 = (VG + short/2) * 9 pF (differential transfer of sc1's input
 * capacitor); tau_sum2 = (VOCM TG + VG switch) * 1 pF; tau_dac2 = (REFP TG + VG) * 0.25 pF in sc2.
 .param vdd=1.2 vddd=1.2
 VDDA vdda_s 0 {vdd}
@@ -15,80 +15,80 @@ RDDA vdda_s vdda 1
 VDDD vddd_s 0 {vddd}
 RDDD vddd_s vddd 1
 
-* in: sc1 input TG (INP/INN, on PH1/PH2), N 8u/0.35u + P 4u/0.13u
+* in: sc1 input TG (INP/INN, on PH1/PH2), N 14.4u/0.35u + P 7.2u/0.13u
 V1 in_d1 0 0.05
-XN1 in_s1 vddd in_d1 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP1 in_s1 0 in_d1 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN1 in_s1 vddd in_d1 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP1 in_s1 0 in_d1 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I1 0 in_s1 dc 0 ac 1
 V2 in_d2 0 0.10
-XN2 in_s2 vddd in_d2 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP2 in_s2 0 in_d2 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN2 in_s2 vddd in_d2 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP2 in_s2 0 in_d2 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I2 0 in_s2 dc 0 ac 1
 V3 in_d3 0 0.15
-XN3 in_s3 vddd in_d3 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP3 in_s3 0 in_d3 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN3 in_s3 vddd in_d3 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP3 in_s3 0 in_d3 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I3 0 in_s3 dc 0 ac 1
 V4 in_d4 0 0.20
-XN4 in_s4 vddd in_d4 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP4 in_s4 0 in_d4 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN4 in_s4 vddd in_d4 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP4 in_s4 0 in_d4 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I4 0 in_s4 dc 0 ac 1
 V5 in_d5 0 0.25
-XN5 in_s5 vddd in_d5 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP5 in_s5 0 in_d5 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN5 in_s5 vddd in_d5 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP5 in_s5 0 in_d5 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I5 0 in_s5 dc 0 ac 1
 V6 in_d6 0 0.30
-XN6 in_s6 vddd in_d6 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP6 in_s6 0 in_d6 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN6 in_s6 vddd in_d6 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP6 in_s6 0 in_d6 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I6 0 in_s6 dc 0 ac 1
 V7 in_d7 0 0.30
-XN7 in_s7 vddd in_d7 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP7 in_s7 0 in_d7 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN7 in_s7 vddd in_d7 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP7 in_s7 0 in_d7 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I7 0 in_s7 dc 0 ac 1
 V8 in_d8 0 0.35
-XN8 in_s8 vddd in_d8 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP8 in_s8 0 in_d8 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN8 in_s8 vddd in_d8 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP8 in_s8 0 in_d8 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I8 0 in_s8 dc 0 ac 1
 V9 in_d9 0 0.40
-XN9 in_s9 vddd in_d9 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP9 in_s9 0 in_d9 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN9 in_s9 vddd in_d9 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP9 in_s9 0 in_d9 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I9 0 in_s9 dc 0 ac 1
 V10 in_d10 0 0.45
-XN10 in_s10 vddd in_d10 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP10 in_s10 0 in_d10 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN10 in_s10 vddd in_d10 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP10 in_s10 0 in_d10 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I10 0 in_s10 dc 0 ac 1
 V11 in_d11 0 0.50
-XN11 in_s11 vddd in_d11 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP11 in_s11 0 in_d11 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN11 in_s11 vddd in_d11 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP11 in_s11 0 in_d11 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I11 0 in_s11 dc 0 ac 1
 V12 in_d12 0 0.55
-XN12 in_s12 vddd in_d12 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP12 in_s12 0 in_d12 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN12 in_s12 vddd in_d12 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP12 in_s12 0 in_d12 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I12 0 in_s12 dc 0 ac 1
 
-* refp: sc1 DAC REFP TG (on DPx/DNx), N 8u/0.35u + P 4u/0.13u
+* refp: sc1 DAC REFP TG (on DPx/DNx), N 14.4u/0.35u + P 7.2u/0.13u
 V13 refp_d13 0 0.55
-XN13 refp_s13 vddd refp_d13 0 sg13_lv_nmos w=8u l=0.35u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-XP13 refp_s13 0 refp_d13 vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN13 refp_s13 vddd refp_d13 0 sg13_lv_nmos w=14.4u l=0.35u ng=2 as=4.176p ad=2.088p ps=29.96u pd=14.98u
+XP13 refp_s13 0 refp_d13 vdda sg13_lv_pmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I13 0 refp_s13 dc 0 ac 1
 
-* refn: sc1 DAC REFN NMOS, N 2u/0.13u
+* refn: sc1 DAC REFN NMOS, N 3.6u/0.13u
 V14 refn_d14 0 0.05
-XN14 refn_s14 vddd refn_d14 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XN14 refn_s14 vddd refn_d14 0 sg13_lv_nmos w=3.6u l=0.13u ng=1 as=1.044p ad=1.044p ps=7.78u pd=7.78u
 I14 0 refn_s14 dc 0 ac 1
 
-* vg: sc1 summing-node NMOS (input and DAC), N 4u/0.13u
+* vg: sc1 summing-node NMOS (input and DAC), N 7.2u/0.13u
 V15 vg_d15 0 0.30
-XN15 vg_s15 vddd vg_d15 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN15 vg_s15 vddd vg_d15 0 sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I15 0 vg_s15 dc 0 ac 1
 
-* vcm: sc1 VCM bottom-plate NMOS (on PH1E/PH2E), N 4u/0.13u
+* vcm: sc1 VCM bottom-plate NMOS (on PH1E/PH2E), N 7.2u/0.13u
 V16 vcm_d16 0 0.30
-XN16 vcm_s16 vddd vcm_d16 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN16 vcm_s16 vddd vcm_d16 0 sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I16 0 vcm_s16 dc 0 ac 1
 
-* short: sc1 left-plate short NMOS (input CM 0.3 V), N 4u/0.13u
+* short: sc1 left-plate short NMOS (input CM 0.3 V), N 7.2u/0.13u
 V17 short_d17 0 0.30
-XN17 short_s17 vddd short_d17 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+XN17 short_s17 vddd short_d17 0 sg13_lv_nmos w=7.2u l=0.13u ng=2 as=2.088p ad=1.044p ps=15.56u pd=7.78u
 I17 0 short_s17 dc 0 ac 1
 
 * x1: sc2 input TG from X1, N 6u/0.35u + P 12u/0.13u
@@ -229,10 +229,10 @@ let ron_refn2_ohm = mag(v(refn2_s32))
 print ron_refn2_ohm
 let ron_vgw_ohm = mag(v(vgw_s33))
 print ron_vgw_ohm
-let tau_in_ns = (1000 + ron_worst_in_ohm + ron_vcm_ohm) * 5e-12 * 1e9
-let tau_dac_ns = (ron_refp_ohm + ron_vg_ohm) * 2.5e-12 * 1e9
+let tau_in_ns = (1000 + ron_worst_in_ohm + ron_vcm_ohm) * 9e-12 * 1e9
+let tau_dac_ns = (ron_refp_ohm + ron_vg_ohm) * 4.5e-12 * 1e9
 let tau_x1_ns = (ron_worst_x1_ohm + ron_vg2_ohm) * 1e-12 * 1e9
-let tau_sum1_ns = (ron_vg_ohm + ron_short_ohm / 2) * 5e-12 * 1e9
+let tau_sum1_ns = (ron_vg_ohm + ron_short_ohm / 2) * 9e-12 * 1e9
 let tau_sum2_ns = (ron_vocm_ohm + ron_vg2_ohm) * 1e-12 * 1e9
 let tau_dac2_ns = (ron_refp2_ohm + ron_vgw_ohm) * 0.25e-12 * 1e9
 print tau_in_ns tau_dac_ns tau_x1_ns tau_sum1_ns tau_sum2_ns tau_dac2_ns

@@ -1,48 +1,112 @@
 * ota1: first-integrator OTA of sdm (IHP SG13G2, sg13_lv). Fully differential PMOS-input folded
-* cascode with gain-boosted NMOS cascodes and switched-capacitor CMFB.
-* Currents at tt (IBP = 10 uA sunk by the bias block): tail 100 uA, PMOS top sources 2 x 50 uA,
-* VBN replica 6.25 uA, boost amplifiers 2 x 5 uA: ~226 uA from VDDA.
-* Polarity: OUTP - OUTN = +A (INP - INN). Inputs at 0.3 V, outputs at VOCM.
+* cascode with gain-boosted NMOS cascodes, switched-capacitor CMFB, and a chopper at the phase rate
+* (design review M1).
+* Currents at tt (IBP = 10 uA sunk by the bias block): tail 180 uA, PMOS top sources 2 x 90 uA,
+* boost amplifiers 2 x 10 uA, VBN replica 6.25 uA, cascode-gate diodes 2 x 10 uA: ~425 uA from VDDA
+* (ota_ac). The first design's currents and sizes x1.8, as sc1's capacitors, for the same settling
+* with less kT/C and OTA noise (design review M5).
+* Polarity: OUTP - OUTN = +A (INP - INN) in both chopper states. Inputs at 0.3 V, outputs at VOCM.
+* Chopper (three sets of switches, each pair swapped every phase):
+*  - at the inputs: INP/INN to the pair's gates GA/GB straight (state A) or crossed (state B),
+*    break before make (NMOS on CHA or CHB: both off in the non-overlap gap, the gates hold);
+*  - at the folding nodes: the pair's drains and the NMOS sinks (F1, F2) to the cascodes' sources
+*    (S1, S2), straight or crossed, make before break (NMOS on CHB_B or CHA_B: both on in the gap,
+*    so the sinks' current always has a path and the differential current is shorted meanwhile);
+*  - at the PMOS top sources' drains (P1, P2) to the PMOS cascodes' sources (Q1, Q2), straight or
+*    crossed, make before break (PMOS on CHB or CHA, active low).
+*  The signal passes two choppers (input and folding node), so the output keeps its sign; the input
+*  pair, the NMOS sinks and the PMOS top sources pass one, so their offset and flicker noise take
+*  the sign of the state: in the integrator (top/int1.spice: CHA = PH1, CHB = PH2) a slow error at
+*  the summing node alternates every phase, the floating bilinear DAC branch cancels it and the
+*  input branch carries it to fs/2. The boost amplifiers sense F1/F2 (before the folding-node
+*  chopper) and reach the cascode gates through a fourth chopper, so their noise and offset are
+*  chopped too (unchopped, their flicker alone read 12 uV in the band at fast/125 C, noise_band).
+*  Cascodes, the cascode-gate diodes and the CMFB sit outside (degenerated or common mode).
 * CMFB: Cc from each output to CMFB; two pairs of Cs, one pair across Cc while the other is
 * recharged to VOCM - VBN, swapped each phase (both phases are transfer phases in double sampling).
 * The integrator joins CMFB to CMCTL; in steady state CMFB = VBN + (Vout_cm - VOCM).
-.subckt ota1 VDDA VSS INP INN OUTP OUTN IBP VCASN VCASP VOCM PH1 PH1_B PH2 PH2_B CMFB CMCTL
+.subckt ota1 VDDA VSS INP INN OUTP OUTN IBP VOCM PH1 PH1_B PH2 PH2_B CMFB CMCTL CHA CHA_B CHB CHB_B
 * ---- current input and PMOS mirrors (unit 16u/2u = 10 uA; L=2u for matching and ro) ----
-XMB0 PB0 IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ IBP diode, 1 unit (10 uA from the bias block); W/L=16 keeps Vdsat ~0.15 V
-XMB0C IBP VCASP PB0 VDDA sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u $ its cascode (top-cascode density): the diode sees the sources' Vsd
-XMT TAIL IBP VDDA VDDA sg13_lv_pmos w=160u l=2u ng=20 as=25.52p ad=23.2p ps=182.4u pd=165.8u $ tail 100 uA (10 units / 6 units): sets gm and slew; same density as the unit
+XMB0 PB0 IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ IBP diode, 1 unit (10 uA from the bias block); W/L=8 keeps Vdsat ~0.15 V
+XMB0C IBP VCP PB0 VDDA sg13_lv_pmos w=24u l=1.5u ng=2 as=6.96p ad=3.48p ps=49.16u pd=24.58u $ its cascode (top-cascode density): the diode sees the sources' Vsd
+XMT TAIL IBP VDDA VDDA sg13_lv_pmos w=288u l=2u ng=36 as=44.08p ad=41.76p ps=315u pd=298.4u $ tail 180 uA (18 units): sets gm and slew; 1.8x the first 100 uA with the capacitors
 * ---- input pair (interdigitated in layout), bulk at the common source (own n-well) ----
-XM1 F1 INP TAIL TAIL sg13_lv_pmos w=96u l=0.5u ng=8 as=17.4p ad=13.92p ps=122.9u pd=98.32u $ 96u/0.5u: moderate inversion (gm/Id ~18), WL=48 um2 so sigma(dVt) ~0.45 mV for the pair
-XM2 F2 INN TAIL TAIL sg13_lv_pmos w=96u l=0.5u ng=8 as=17.4p ad=13.92p ps=122.9u pd=98.32u $ matched half of the pair
-* ---- NMOS bottom sources, 100 uA a side: 7/8 fixed at VBN, 1/8 on CMCTL ----
-XMN1A F1 VBN VSS VSS sg13_lv_nmos w=70u l=2u ng=14 as=11.6p ad=10.15p ps=84.64u pd=74.06u $ fixed 7/8: W/L=40 for Vdsat ~0.15 V; L=2u for ro; WL=160 um2 (both parts) for offset (gm_n ~ 1.5 gm1)
-XMN1B F1 CMCTL VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ CMFB-controlled 1/8: range for the CM error, small CMCTL gate load
-XMN2A F2 VBN VSS VSS sg13_lv_nmos w=70u l=2u ng=14 as=11.6p ad=10.15p ps=84.64u pd=74.06u $ fixed 7/8, side 2
-XMN2B F2 CMCTL VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ CMFB-controlled 1/8, side 2
+XM1 F1 GA TAIL TAIL sg13_lv_pmos w=172.8u l=0.5u ng=16 as=28.19p ad=25.06p ps=199.6u pd=177.4u $ 172.8u/0.5u: moderate inversion at 90 uA (gm/Id ~18, gm ~1.6 mS); WL=86 um2 for offset
+XM2 F2 GB TAIL TAIL sg13_lv_pmos w=172.8u l=0.5u ng=16 as=28.19p ad=25.06p ps=199.6u pd=177.4u $ matched half of the pair
+* ---- input chopper: NMOS at the 0.3 V summing nodes, R_on ~0.1 kohm at slow/-40 C (its thermal
+* noise adds to the pair's ~0.45 kohm noise resistance) ----
+XCIA1 GA CHA INP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state A: INP to GA; 20u/0.13 for ~0.1 kohm at 0.3 V, minimum L for the least injection
+XCIA2 GB CHA INN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state A: INN to GB
+XCIB1 GB CHB INP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state B: INP to GB
+XCIB2 GA CHB INN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state B: INN to GA
+* ---- NMOS bottom sources, 180 uA a side: 7/8 fixed at VBN, 1/8 on CMCTL ----
+XMN1A F1 VBN VSS VSS sg13_lv_nmos w=126u l=2u ng=24 as=19.79p ad=18.27p ps=144u pd=133u $ fixed 7/8: W/L=63 at 158 uA (the first design's density, Vdsat ~0.15 V); L=2u for ro (L=4u read more noise: F fell closer to triode)
+XMN1B F1 CMCTL VSS VSS sg13_lv_nmos w=18u l=2u ng=4 as=3.915p ad=2.61p ps=28.74u pd=19.16u $ CMFB-controlled 1/8: range for the CM error
+XMN2A F2 VBN VSS VSS sg13_lv_nmos w=126u l=2u ng=24 as=19.79p ad=18.27p ps=144u pd=133u $ fixed 7/8, side 2
+XMN2B F2 CMCTL VSS VSS sg13_lv_nmos w=18u l=2u ng=4 as=3.915p ad=2.61p ps=28.74u pd=19.16u $ CMFB-controlled 1/8, side 2
+* ---- folding-node chopper: NMOS at ~0.2 V, 90 uA through the one that is on (~8 mV drop) ----
+XCFA1 S1 CHB_B F1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state A (and the gap): F1 to S1; 20u/0.13: ~80 ohm, small against the cascode's 1/gm
+XCFA2 S2 CHB_B F2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state A (and the gap): F2 to S2
+XCFB1 S1 CHA_B F2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state B (and the gap): F2 to S1
+XCFB2 S2 CHA_B F1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ state B (and the gap): F1 to S2
 * ---- NMOS cascodes, gain-boosted: the kit's NMOS has a low Early voltage (gm/gds ~20-30) ----
-XMC1 OUTN G1 F1 VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ cascode, 50 uA, W/L=40: Vdsat ~0.13 V for the low swing; short L keeps G1 light
-XMC2 OUTP G2 F2 VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u $ cascode, side 2
-* ---- PMOS top sources and cascodes (50 uA = tail/2: equal slew both ways) ----
-XMP1 P1 IBP VDDA VDDA sg13_lv_pmos w=80u l=2u ng=10 as=13.92p ad=11.6p ps=99.48u pd=82.9u $ top source, 5 units (3 for ota2), W/L=40 (Vdsat ~0.18 V), L=2u: ro for A0
-XMP2 P2 IBP VDDA VDDA sg13_lv_pmos w=80u l=2u ng=10 as=13.92p ad=11.6p ps=99.48u pd=82.9u $ top source, side 2
-XMPC1 OUTN VCASP P1 VDDA sg13_lv_pmos w=80u l=1u ng=10 as=13.92p ad=11.6p ps=99.48u pd=82.9u $ PMOS cascode, W/L=80 and L=1u: low Vdsat, gm*ro ~90
-XMPC2 OUTP VCASP P2 VDDA sg13_lv_pmos w=80u l=1u ng=10 as=13.92p ad=11.6p ps=99.48u pd=82.9u $ PMOS cascode, side 2
-* ---- VBN replica of one bottom side at 1/16 (1/8 for ota2): 6.25 uA; NB2 = the folding-node target ----
+XMC1 OUTN G1 S1 VSS sg13_lv_nmos w=36u l=0.5u ng=8 as=6.525p ad=5.22p ps=47.9u pd=38.32u $ cascode, 90 uA, W/L=72: Vdsat ~0.13 V for the low swing; short L keeps G1 light for the boost loop
+XMC2 OUTP G2 S2 VSS sg13_lv_nmos w=36u l=0.5u ng=8 as=6.525p ad=5.22p ps=47.9u pd=38.32u $ cascode, side 2
+* ---- PMOS top sources and cascodes (90 uA = tail/2: equal slew both ways) ----
+XMP1 P1 IBP VDDA VDDA sg13_lv_pmos w=144u l=2u ng=18 as=23.2p ad=20.88p ps=165.8u pd=149.2u $ top source, 9 units, W/L=72 (Vdsat ~0.18 V), L=2u: ro for A0
+XMP2 P2 IBP VDDA VDDA sg13_lv_pmos w=144u l=2u ng=18 as=23.2p ad=20.88p ps=165.8u pd=149.2u $ top source, side 2
+* ---- top-source chopper: PMOS at ~1 V (Vsg ~1 V), make before break ----
+XCPA1 Q1 CHB P1 VDDA sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u $ state A (and the gap): P1 to Q1; 48u/0.13: ~0.1 kohm, ~9 mV of the top source's headroom
+XCPA2 Q2 CHB P2 VDDA sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u $ state A (and the gap): P2 to Q2
+XCPB1 Q1 CHA P2 VDDA sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u $ state B (and the gap): P2 to Q1
+XCPB2 Q2 CHA P1 VDDA sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.32u $ state B (and the gap): P1 to Q2
+XMPC1 OUTN VCP Q1 VDDA sg13_lv_pmos w=216u l=1.5u ng=18 as=34.8p ad=31.32p ps=245.8u pd=221.2u $ PMOS cascode, W/L=144: low Vdsat for the high swing; L=1.5u: +0.6 dB of A0 at fast/125 C over 1u
+XMPC2 OUTP VCP Q2 VDDA sg13_lv_pmos w=216u l=1.5u ng=18 as=34.8p ad=31.32p ps=245.8u pd=221.2u $ PMOS cascode, side 2
+* ---- VBN replica of one bottom side at 1/28.8: 6.25 uA; NB2 = the boost amplifiers' target for F1, F2 ----
 XMB1 PB1 IBP VDDA VDDA sg13_lv_pmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ replica current 6.25 uA at the mirrors' density
-XMB1C VBN VCASP PB1 VDDA sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ cascode at the top cascodes' density
-XMB2C VBN VCASN NB2 VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ replica cascode at XMC1/2's density: NB2 = VCASN - Vgs(cascode)
+XMB1C VBN VCP PB1 VDDA sg13_lv_pmos w=15u l=1.5u ng=1 as=4.35p ad=4.35p ps=30.58u pd=30.58u $ cascode at the top cascodes' density
+XMB2C VBN VCN NB2 VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ replica cascode at XMC1/2's density: NB2 = VCN - Vgs(cascode), the sinks' Vds
 XMB2 NB2 VBN VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ replica bottom at the bottom sources' density
-* ---- boost amplifiers: hold F1, F2 at NB2 by driving the cascode gates (regulated cascode) ----
-XMAT1 AT1 IBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ aux tail 5 uA: aux UGF ~50 MHz on G1, above the loop crossover
-XMA11 G1 F1 AT1 AT1 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F1 (~0.2 V: PMOS); W/L=0.5: Vsg(aux) > Vgs(cascode) + Vdsat; L=4u for aux gain
-XMA12 AD1 NB2 AT1 AT1 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
-XMAL11 AD1 AD1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror diode, L=4u for the aux gain (~20)
-XMAL12 G1 AD1 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror output: G1 falls as F1 rises
-XMAT2 AT2 IBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ aux tail 5 uA: aux UGF ~50 MHz on G2, above the loop crossover
-XMA21 G2 F2 AT2 AT2 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F2 (~0.2 V: PMOS); W/L=0.5: Vsg(aux) > Vgs(cascode) + Vdsat; L=4u for aux gain
-XMA22 AD2 NB2 AT2 AT2 sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
-XMAL21 AD2 AD2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror diode, L=4u for the aux gain (~20)
-XMAL22 G2 AD2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux mirror output: G2 falls as F2 rises
+* ---- boost amplifiers: hold F1, F2 at NB2 by driving the cascode gates (regulated cascode). Sized
+* for settling and noise together (notes/failures.md): aux UGF well above the main loop's crossover
+* (a 1 pF gate capacitor left a 30-50 ns tail, 1.2% at slow/125 C), and the mirrors long and narrow
+* (low gm) so that the amplifier's own noise, which reaches the output through the folding nodes'
+* capacitance, stays small ----
+XMAT1 AT1 IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ aux tail 10 uA: gm ~25 uS a side, the boost loop at ~2x the main crossover
+XMA11 B1 F1 AT1 AT1 sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F1 (~0.2 V: PMOS); W/L=1 at 5 uA for Vsg(aux) > Vgs(cascode) + Vdsat; light on F1
+XMA12 AD1 NB2 AT1 AT1 sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
+XMAL11 AD1 AD1 VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ aux mirror diode, W/L=0.25: low gm, so the mirror adds little to the aux noise
+XMAL12 B1 AD1 VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ aux mirror output: B1 falls as F1 rises
+XMAT2 AT2 IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ aux tail 10 uA: gm ~25 uS a side, the boost loop at ~2x the main crossover
+XMA21 B2 F2 AT2 AT2 sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux input at F2 (~0.2 V: PMOS); W/L=1 at 5 uA for Vsg(aux) > Vgs(cascode) + Vdsat; light on F2
+XMA22 AD2 NB2 AT2 AT2 sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ aux reference input at NB2
+XMAL21 AD2 AD2 VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ aux mirror diode, W/L=0.25: low gm, so the mirror adds little to the aux noise
+XMAL22 B2 AD2 VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ aux mirror output: B2 falls as F2 rises
+* ---- boost chopper: amplifier k senses F k (before the folding-node chopper) and drives the gate
+* of whichever cascode F k reaches (straight in state A, crossed in state B), so that its noise and
+* offset are chopped with the folding node's; break before make (the gates hold on XCG1/2) ----
+XCGA1N G1 CHA B1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ state A: B1 to G1, TG n-half (light: G moves a few mV a swap)
+XCGA1P G1 CHA_B B1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ TG p-half: conducts at G's ~0.7 V
+XCGA2N G2 CHA B2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ state A: B2 to G2
+XCGA2P G2 CHA_B B2 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ TG p-half
+XCGB1N G2 CHB B1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ state B: B1 to G2
+XCGB1P G2 CHB_B B1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ TG p-half
+XCGB2N G1 CHB B2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ state B: B2 to G1
+XCGB2P G1 CHB_B B2 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ TG p-half
+XCG1 G1 VSS cap_cmim w=10u l=10u $ 0.16 pF on the cascode gate: holds it while the boost chopper swaps (break before make); small, so the boost loop stays fast
+XCG2 G2 VSS cap_cmim w=10u l=10u $ the same on G2
+* ---- cascode gate voltages, made here so that they track this OTA's devices over the corners:
+* VCN: a weak NMOS diode, so that NB2 (and F1/F2 through
+* the boost) sits 0.20..0.25 V above VSS at every corner (the bias block's VCASN let it range from
+* 0.15 to 0.33 V, into the cascodes' triode at fast/125 C with the output low); VCP likewise from
+* VDDA for ~0.2 V across the top sources.
+* Each gate is shared by both sides, so the diodes' noise reaches the outputs as common mode.
+XMBN VCN IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 10 uA into the VCN diode (1 unit)
+XMDN VCN VCN VSS VSS sg13_lv_nmos w=0.3u l=0.7u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ VCN diode, W/L=0.43 at 10 uA (1/19 of the cascodes' density): tuned with ota_ac for F1/F2 at 0.20..0.25 V over the corners
+XMBP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 10 uA out of the VCP diode, at the sinks' density
+XMDP VCP VCP VDDA VDDA sg13_lv_pmos w=3.15u l=1.5u ng=1 as=0.9135p ad=0.9135p ps=6.88u pd=6.88u $ VCP diode, W/L=2.1 at 10 uA (1/7.6 of the PMOS cascodes' density, their L): ~0.2 V across the top sources at tt (ota_ac)
+XCVN VCN VSS cap_cmim w=20u l=20u $ 0.6 pF: holds VCN (the replica cascode's gate) quiet
+XCVP VCP VDDA cap_cmim w=20u l=20u $ 0.6 pF: holds VCP likewise
 * ---- switched-capacitor CMFB -------------------------------------------------------------
 XCC1 OUTP CMFB cap_cmim w=16u l=16u $ Cc 0.38 pF: senses the output CM, > CMCTL's gate load
 XCC2 OUTN CMFB cap_cmim w=16u l=16u $ Cc, side 2

@@ -7,7 +7,7 @@
 .subckt sdm VDDA VDDD VSS INP INN REFP REFN VCM CLK RST_N DOUT DCLK
 xclk VDDD VSS CLK PH1 PH1_B PH1E PH1E_B PH2 PH2_B PH2E PH2E_B STROBE DCK clkgen
 xbias VDDA VSS IBP1 IBP2 VCASN VCASP VOCM bias
-xi1 VDDA VSS INP INN REFP REFN VCM X1P X1N IBP1 VCASN VCASP VOCM
+xi1 VDDA VSS INP INN REFP REFN VCM X1P X1N IBP1 VOCM
 + PH1 PH1_B PH1E PH1E_B PH2 PH2_B PH2E PH2E_B DP1 DP1_B DN1 DN1_B DP2 DP2_B DN2 DN2_B int1
 xi2 VDDA VSS X1P X1N REFP REFN VCM X2P X2N IBP2 VCASN VCASP VOCM
 + PH1 PH1_B PH1E PH1E_B PH2 PH2_B PH2E PH2E_B DP1 DP1_B DN1 DN1_B DP2 DP2_B DN2 DN2_B WP WP_B WN WN_B int2
