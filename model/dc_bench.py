@@ -2,10 +2,10 @@
 
 At the bench's corner and {vin} (rows convert_tt, dc_quarter, model_agreement):
 1. the model: its parameters from block simulations at this corner (model/blocks.py, without the
-   noise run), then
-   model/sdm.sv in Icarus with the input vin * 0.5 V, from reset, for as many decisions as the
-   transistor run gives (288), without noise (ngspice's transient is noiseless, so the two are
-   compared alike); its last 256 decisions averaged with triangular weights: model_mean_fs;
+   noise run and the mismatch samples: no noise, vos_cmp_v = vos_in_v = 0, for the transistor run
+   is nominal and noiseless), then model/sdm.sv in Icarus with the input vin * 0.5 V, from reset,
+   for as many decisions as the transistor run gives (288); its last 256 decisions averaged with
+   triangular weights: model_mean_fs;
 2. the transistors: benches/dc.sp through signoff's header and netlist (model/spice.py writes it
    as signoff writes a deck), read by model/bitstream_mean.py: mean_fs and err_fs = |mean_fs - vin|,
    and the deck's x1_peak_v and vg2_cm_v;
@@ -36,7 +36,7 @@ def vin_fs():
 
 
 def model_mean(folder, params, vin):
-    pfile = write(folder / "model.params", params, "parameters of this run (model/blocks.py), noise off")
+    pfile = write(folder / "model.params", params, "parameters of this run (model/blocks.py): no noise, no offsets")
     bits, _, _, _ = sv.record(sv.compile_model(folder), pfile, folder / "model_dout.txt",
                               LENGTH, DECISIONS - LENGTH, dc=vin * VREF)
     return weighted_mean(bits)
@@ -46,7 +46,7 @@ def main():
     try:
         vin = vin_fs()
         folder, header, netlist = environment()
-        params, _ = blocks.simulate(folder, header, netlist, noise=False)
+        params, _ = blocks.simulate(folder, header, netlist, noise=False, offsets=False)
         model = model_mean(folder, params, vin)
         deck = compose("benches/dc.sp", folder, header, netlist, name="dc.sp")
         printed = run(deck, need=("x1_peak_v", "vg2_cm_v"), timeout=TRANSISTOR_MINUTES * 60)

@@ -10,11 +10,14 @@ from pathlib import Path
 
 NAMES = (
     "vref_v", "published",
-    "a1_p0", "a1_p1", "b1h", "cp1_a", "cp1_b", "s1", "a0_1", "tau1_s", "sr1_v_per_s",
-    "a2_p0", "a2_p1", "wb", "wd", "cp2_a", "cp2_b", "c1_p0", "c1_p1", "c2_p0", "c2_p1",
-    "s2", "a0_2", "tau2_s", "sr2_v_per_s",
-    "t_settle_s", "vos_cmp_v", "sigma_in_v",
+    "a1_p0", "a1_p1", "b1h", "cp1_a", "cp1_b", "s1",
+    "a0_1_v0", "a0_1_v1", "a0_1_v2", "a0_1_v3", "a0_1_v4", "tau1_s", "sr1_v_per_s",
+    "a2_p0", "a2_p1", "wb", "wd", "cp2_a", "cp2_b", "c1_p0", "c1_p1", "c2_p0", "c2_p1", "s2",
+    "a0_2_v0", "a0_2_v1", "a0_2_v2", "a0_2_v3", "a0_2_v4", "tau2_s", "sr2_v_per_s",
+    "a0_step_v", "t_settle_s", "vos_cmp_v", "vos_in_v", "sigma_in_v", "flicker_k_v2",
 )
+# The OTAs' gain table: a0_N_vJ is OTA N's gain at the differential output J * a0_step_v.
+GAIN_LEVELS = 5
 IDEAL = Path(__file__).resolve().parent / "ideal.params"
 
 
@@ -65,14 +68,22 @@ def read(path):
     return params
 
 
-def with_mismatch(params, **relative):
-    """A copy with +-relative path mismatch on double-sampled branches: path 0 gets (1 - d), path 1 (1 + d).
+# Each double-sampled branch's two paths: the input branches a1, a2 (both realizations), the
+# published realization's c1, c2, and the floating branches' plate parasitics cp1, cp2 (plates a
+# and b of a floating capacitor reach the summing node in turn: the two paths of a conventional
+# double-sampled branch, design review M2).
+PATHS = {"a1": ("a1_p0", "a1_p1"), "a2": ("a2_p0", "a2_p1"), "c1": ("c1_p0", "c1_p1"),
+         "c2": ("c2_p0", "c2_p1"), "cp1": ("cp1_a", "cp1_b"), "cp2": ("cp2_a", "cp2_b")}
 
-    Keys: a1, a2 (both realizations), c1, c2 (published only)."""
+
+def with_mismatch(params, **relative):
+    """A copy with +-relative path mismatch on double-sampled branches: path 0 (plate a) gets
+    (1 - d), path 1 (plate b) (1 + d). Keys: the branches of PATHS."""
     out = dict(params)
     for branch, d in relative.items():
-        if branch not in ("a1", "a2", "c1", "c2"):
+        if branch not in PATHS:
             raise ParamsError(f"no double-sampled branch {branch}")
-        out[f"{branch}_p0"] = params[f"{branch}_p0"] * (1 - d)
-        out[f"{branch}_p1"] = params[f"{branch}_p1"] * (1 + d)
+        first, second = PATHS[branch]
+        out[first] = params[first] * (1 - d)
+        out[second] = params[second] * (1 + d)
     return out

@@ -5,6 +5,9 @@ The record is one real sequence at the sampling rate fs. Its spectrum is taken w
 The signal is the strongest bin in the band (bins below FIRST_BIN are DC and its window leakage)
 together with HALF_WIDTH bins each side; noise and distortion is every other bin from FIRST_BIN to
 the band edge. SNDR = 10 log10(signal power / noise-and-distortion power).
+
+Also: the one-sided power spectral density of a record (psd_v2_per_hz, V^2/Hz for a record in V)
+and a harmonic's power against the tone's (harmonic_dbc), both on the same Hann window.
 """
 import numpy as np
 
@@ -75,3 +78,37 @@ def coherent_bin(n, fs, frequency):
     """The odd bin nearest to a frequency, so that the tone is coherent with an n-point record."""
     k = int(round(frequency / (fs / n)))
     return k if k % 2 else k + 1
+
+
+def psd_v2_per_hz(values, fs):
+    """(frequencies, one-sided PSD) of a record in its unit squared per Hz: 2 |X_k|^2 / (fs sum w^2)
+    for the Hann-windowed FFT X (bins 1 .. N/2; a white record of variance v reads 2 v / fs, and a
+    tone's bins sum, times fs/N, to its mean square)."""
+    record = as_record(values)
+    if not fs > 0:
+        raise RecordError(f"the sampling rate must be positive, not {fs}")
+    window = hann(record.size)
+    psd = 2 * power_spectrum(record) / (fs * np.sum(window ** 2))
+    freq = np.arange(psd.size) * fs / record.size
+    return freq[1:], psd[1:]
+
+
+def harmonic_dbc(values, signal_bin, order=3):
+    """The power of the order-th harmonic (its bin and HALF_WIDTH bins each side) against the
+    tone's at signal_bin, in dB; RecordError if the harmonic lies beyond fs/2 or the bins are not
+    apart (a harmonic that folds is not measured here)."""
+    record = as_record(values)
+    power = power_spectrum(record)
+    if not (isinstance(order, int) and order >= 2):
+        raise RecordError(f"a harmonic's order is an integer of at least 2, not {order!r}")
+    if not FIRST_BIN <= signal_bin:
+        raise RecordError(f"the signal's bin {signal_bin} is below the first bin {FIRST_BIN}")
+    harmonic = order * signal_bin
+    if harmonic + HALF_WIDTH >= power.size:
+        raise RecordError(f"the harmonic's bin {harmonic} lies beyond fs/2 (bin {power.size - 1})")
+    if harmonic - HALF_WIDTH <= signal_bin + HALF_WIDTH:
+        raise RecordError(f"the harmonic's bins ({harmonic}) overlap the signal's ({signal_bin})")
+    tone = power[signal_bin - HALF_WIDTH:signal_bin + HALF_WIDTH + 1].sum()
+    if tone <= 0:
+        raise RecordError("the record has no power at the signal's bin")
+    return float(10 * np.log10(power[harmonic - HALF_WIDTH:harmonic + HALF_WIDTH + 1].sum() / tone))

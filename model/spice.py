@@ -4,8 +4,9 @@ A command bench (signoff help spec) gets SIGNOFF_HEADER (models, options, temper
 corner's parameters) and SIGNOFF_NETLIST (its cells, extracted where drawn), and works in
 SIGNOFF_DIR. `compose` writes one of the project's decks as signoff runs a deck: the header, the
 netlist, then the deck's own lines with its `.include cells/...` lines dropped (the netlist holds
-the cells) and its other includes written in place, then the header's parameters again so that
-they win over the deck's defaults. `run` runs it in ngspice on one thread and returns what it
+the cells; an include of the kit's sg13g2_stdcell.spice is dropped too: the kit's cells that the
+deck uses are added from the kit) and its other includes written in place, then the header's
+parameters again so that they win over the deck's defaults. `run` runs it in ngspice on one thread and returns what it
 printed as `name = number`; a failed run, or a figure that the caller needs and the run did not
 print, raises SpiceError.
 """
@@ -16,6 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+KIT_CELLS = "sg13g2_stdcell.spice"  # the kit's standard cells, which a deck may include by name
 # `name = number`, as print and meas write it (meas adds ` at= time` or ` from= ... to= ...`)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)\s*=.*)?\s*$")
 
@@ -55,8 +57,8 @@ def deck_lines(path, seen=None):
         words = line.split()
         if words and words[0].lower() == ".include":
             target = words[1].strip("'\"")
-            if target.startswith("cells/"):
-                continue
+            if target.startswith("cells/") or Path(target).name == KIT_CELLS:
+                continue  # the netlist holds the cells; kit_cells adds the kit's that the deck uses
             lines += deck_lines(target, seen)
         elif words and words[0].lower() == ".end":
             continue
