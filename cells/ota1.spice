@@ -103,8 +103,8 @@ XCG2 G2 VSS cap_cmim w=10u l=10u $ the same on G2
 * Each gate is shared by both sides, so the diodes' noise reaches the outputs as common mode.
 XMBN VCN IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 10 uA into the VCN diode (1 unit)
 XMDN VCN VCN VSS VSS sg13_lv_nmos w=0.3u l=0.7u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ VCN diode, W/L=0.43 at 10 uA (1/19 of the cascodes' density): tuned with ota_ac for F1/F2 at 0.20..0.25 V over the corners
-XMBP VCP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 10 uA out of the VCP diode, at the sinks' density
-XMDP VCP VCP VDDA VDDA sg13_lv_pmos w=3.15u l=1.5u ng=1 as=0.9135p ad=0.9135p ps=6.88u pd=6.88u $ VCP diode, W/L=2.1 at 10 uA (1/7.6 of the PMOS cascodes' density, their L): ~0.2 V across the top sources at tt (ota_ac)
+XMBP VCP VCN VSS VSS sg13_lv_nmos w=0.3u l=0.7u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 10 uA out of the VCP diode: a copy of the VCN diode, so that VCP comes from IBP alone (gated by VBN it waited for the replica, which waits for VCP: a slow start at slow/-40 C)
+XMDP VCP VCP VDDA VDDA sg13_lv_pmos w=2.5u l=1.5u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ VCP diode, W/L=1.7 at 10 uA (1/9.6 of the PMOS cascodes' density, their L): ~0.2 V across the top sources at tt (ota_ac)
 XCVN VCN VSS cap_cmim w=20u l=20u $ 0.6 pF: holds VCN (the replica cascode's gate) quiet
 XCVP VCP VDDA cap_cmim w=20u l=20u $ 0.6 pF: holds VCP likewise
 * ---- switched-capacitor CMFB -------------------------------------------------------------

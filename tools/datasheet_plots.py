@@ -5,9 +5,12 @@ Reads, under FOLDER (a run's build/signoff/sdm, or a copy of it):
   fast at 125 C, by default): the spectrum at -6 dBFS (the model rerun here with that run's
   parameters, seed 1, 65536 samples) and SNDR against input level for both realizations;
 - spec/dc/tt_vin_*/command.log, of the dc bench at tt: the transistors' and the model's
-  triangular-weighted means at the five inputs.
-Writes doc/spectrum.png, doc/sndr_levels.png and doc/dc_transfer.png; each names the run given as
-RUN in its title. Needs matplotlib (requirements-plots.txt); CI does not run it.
+  triangular-weighted means at the five inputs;
+- spec/noise_band/fast/command.log, of the noise_band bench at fast (125 C): the first
+  integrator's in-band flicker referred to the input without chopping, which replaces the
+  model's chopped 1/f level for the chopping plot (the model at that corner, seed 1, both ways).
+Writes doc/spectrum.png, doc/sndr_levels.png, doc/dc_transfer.png and doc/chopping.png; each names
+the run given as RUN in its title. Needs matplotlib (requirements-plots.txt); CI does not run it.
 """
 import argparse
 import csv
@@ -19,6 +22,8 @@ import numpy as np
 
 from model import sv
 from model.bench import FS, BAND, N, SETTLE, TONE_HZ
+from model.noise_band import BAND as FLICKER_BAND
+from model.params import read, write
 from model.ideal_loop import VREF
 from model.spectrum import coherent_bin, power_spectrum, sndr_db
 from model.spice import figures
@@ -36,20 +41,31 @@ def pyplot():
     return plt
 
 
+def model_bits(params_file, seed=1):
+    """The model's decisions at -6 dBFS with a parameter file, and the tone's bin."""
+    with tempfile.TemporaryDirectory() as tmp:
+        tmp = Path(tmp)
+        k = coherent_bin(N, FS, TONE_HZ)
+        bits, *_ = sv.record(sv.compile_model(tmp), params_file, tmp / "y.txt", N, SETTLE,
+                             amp=10 ** (-6 / 20) * VREF, bin_=k, seed=seed)
+    return bits, k
+
+
+def dbfs(bits):
+    """(frequencies, the spectrum in dB against a full-scale sine through the Hann window)."""
+    power = power_spectrum(bits)
+    full = (N * 0.5 / 2) ** 2  # a full-scale sine (amplitude 1 in bits) through the Hann window
+    return np.arange(power.size) * FS / N, 10 * np.log10(power / full + 1e-30)
+
+
 def spectrum(plt, folder, corner, run):
     params = folder / "spec/model" / corner / "model.params"
     if not params.is_file():
         sys.exit(f"datasheet_plots: {params} is missing")
-    with tempfile.TemporaryDirectory() as tmp:
-        tmp = Path(tmp)
-        k = coherent_bin(N, FS, TONE_HZ)
-        bits, *_ = sv.record(sv.compile_model(tmp), params, tmp / "y.txt", N, SETTLE,
-                             amp=10 ** (-6 / 20) * VREF, bin_=k, seed=1)
-    power = power_spectrum(bits)
-    full = (N * 0.5 / 2) ** 2  # a full-scale sine (amplitude 1 in bits) through the Hann window
-    freq = np.arange(power.size) * FS / N
+    bits, k = model_bits(params)
+    freq, db = dbfs(bits)
     plt.figure(figsize=(6.4, 3.6))
-    plt.semilogx(freq[1:], 10 * np.log10(power[1:] / full + 1e-30), lw=0.6)
+    plt.semilogx(freq[1:], db[1:], lw=0.6)
     plt.axvline(BAND, color="k", ls="--", lw=0.8)
     plt.ylim(-160, 5)
     plt.xlabel("frequency (Hz)")
@@ -106,6 +122,39 @@ def dc_transfer(plt, folder, run):
     plt.close()
 
 
+def chopping(plt, folder, corner, run):
+    """The model's spectrum at a corner with OTA1 chopped (the run's parameters) and with the
+    unchopped in-band flicker of the noise_band bench at fast in their place."""
+    params = folder / "spec/model" / corner / "model.params"
+    log = folder / "spec/noise_band/fast/command.log"
+    for path in (params, log):
+        if not path.is_file():
+            sys.exit(f"datasheet_plots: {path} is missing")
+    found = figures(log.read_text())
+    if "flicker_band_unchopped_uv" not in found:
+        sys.exit(f"datasheet_plots: {log} lacks flicker_band_unchopped_uv")
+    unchopped = dict(read(params))
+    unchopped["flicker_k_v2"] = (found["flicker_band_unchopped_uv"] * 1e-6) ** 2 / np.log(FLICKER_BAND[1] / FLICKER_BAND[0])
+    plt.figure(figsize=(6.4, 3.6))
+    with tempfile.TemporaryDirectory() as tmp:
+        other = write(Path(tmp) / "unchopped.params", unchopped)
+        for path, label, style in ((other, "OTA1 not chopped", "-"), (params, "OTA1 chopped (as built)", "-")):
+            bits, k = model_bits(path)
+            freq, db = dbfs(bits)
+            band = (freq > 0) & (freq <= 4 * BAND)
+            plt.semilogx(freq[band], db[band], style, lw=0.6,
+                         label=f"{label}: SNDR {sndr_db(bits, FS, BAND, signal_bin=k, strongest=False):.1f} dB")
+    plt.axvline(BAND, color="k", ls="--", lw=0.8)
+    plt.ylim(-150, 5)
+    plt.xlabel("frequency (Hz)")
+    plt.ylabel("dBFS (Hann, 65536 points)")
+    plt.legend(fontsize=8, loc="lower left")
+    plt.title(f"model, {corner}, -6 dBFS, one seed: in-band noise with and without chopping\n{run}", fontsize=8)
+    plt.tight_layout()
+    plt.savefig(DOC / "chopping.png", dpi=110)
+    plt.close()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path, help="the run's build/signoff/sdm")
@@ -116,6 +165,7 @@ def main(argv=None):
     spectrum(plt, args.folder, args.corner, args.run)
     levels(plt, args.folder, args.corner, args.run)
     dc_transfer(plt, args.folder, args.run)
+    chopping(plt, args.folder, args.corner, args.run)
     return 0
 
 

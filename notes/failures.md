@@ -68,6 +68,40 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
 - **plates benches: an operating point only from the transient fallback.** Cause: with the input
   branch's switches open, its plates floated. Fix: the early phases and the input PMOS halves on in
   all four copies alike.
+- **sc1 redraw for short DAC plates (M2): the input-switch row after the 1.8x scaling (DRC).**
+  Cause: the row's ptap line sat 4 um below the devices' tops and the PMOS NWell reached 2 um down,
+  sized for the first 4 um fingers; the scaled 7.2 um fingers ran into the ties (pSD.j, Cnt.j,
+  CntB.*) and out of the well. Fix: ties and NWell placed from the row's longest finger
+  (`signoff run signoff/sc1.toml --only drc`).
+- **sc1 over the kit's recommended MIM area (MIM.gR).** Cause: 60 units of 38.6 um, 36 full-size
+  ring dummies and 12 decoupling units: 183,000 um2 against 174,800 um2 (recommended per chip).
+  Fix: half-width ring dummies (19.3 um deep; the outer units keep a full MIM edge 2 um away):
+  154,700 um2. Open: that is 88% of the chip's figure for sc1 alone, before sc2 is drawn.
+- **C1 units beside the DAC's streets all in BN.** Cause: the streets between columns 3|4 and 5|6
+  leave the units beside them without a close neighbour on one side, and the old row order put BN
+  in all four places: a P/N difference of the B input capacitors. Fix: row 3 = AP AN BN BP D1P D1N
+  BN BP AN AP, so BP and BN have two units each there (the A capacitors none: an A/B difference
+  only images the input at fs/2).
+- **Wider gaps around Cd1 moved the plates' fringe to the substrate.** Tried: 9 um instead of 2 um
+  between columns 4|5 and between rows 2|3 and 4|5 (beyond the extraction's 8 um side halo):
+  dap-dan 2.8 -> 0.3 fF and dap-VGN/OUTN 2.6 -> 0 fF, but dap-VSS 20.0 -> 24.4 fF; net -1.0 fF of
+  48 fF (plates1, tt), for an irregular array. Reverted to 2 um.
+- **A plate-load bench that drives the plates through their switches counts the switches'
+  channels.** Cause: with a reference switch on, the REFP current carries Cox W L of that switch
+  (~40 fF for the 14.4/0.35 TG half) and misses the plate's own coupling to REFP. Fix
+  (benches/plates1.sp): the plate floats with its four switches off (junctions and overlaps count,
+  no channel) and its partner is driven through Cd1 twice, through REFN and at AC ground with REFN
+  driven: C_load = Cd (1 / (k1 - k0) - 1), free of the plate's coupling to REFN.
+- **DAC plate loads 47.9 / 48.3 fF (P / N) against the 15 fF budget (M2): unmet.** Run:
+  `signoff sim signoff/sc1.toml plates1 --corner tt` on the redrawn sc1 (switches beside Cd1, plate
+  wires ~37 um, 4.4e-6 fF plate difference). Split for dap (tt; extraction of the layout with the
+  switches, then also the plate wires, then also the tabs left out): Cd1's own plates 22.4 fF (M5
+  bottom plate to substrate 13.9, TopMetal1 plate edges 3.2, neighbouring units' plates 5.3), tabs
+  1.1, plate wires 2.1, switch layout 3.9 (drain pads and stubs ~0.5, the PCells' strip-to-strip
+  coupling ~3.4), switch models 18.3 (junctions, overlaps, off charges; 20.9 on the schematic's
+  areas). Cause: the switches (1.8x wider for M5) and the MIM units carry ~22 fF each; the wiring is
+  ~4 fF, what layout can still move. Open: smaller DAC switches within the R_on budget, or the gain
+  error and mismatch of ~48 fF taken into the model and rows.
 
 ## ota1, ota2, bias (cells/ota1.spice, ota2.spice, bias.spice; benches ota_ac, ota1_offset, startup)
 
@@ -127,6 +161,75 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   slow/-40 C (gmin and source stepping) landed off DC; the L4 check caught them (28 mV CM, 48 mV
   DM); the trim now repeats up to 7 steps. In ngspice, quoted vector names holding `$var` inside a
   `foreach` nested in a `while` silently read 0: written out line by line.
+
+- **OTA1's flicker never counted (design review M1); the chopper.** Run: the new noise_band bench
+  (model/noise_band.py, schematic, `signoff sim signoff/sdm.toml noise_band --corner C
+  --schematic`, 2026-12-24). Unchopped, the first integrator's in-band flicker referred to the input
+  reads 20 to 23.5 uV (SNR 76 to 78 dB with the white part); the review's 75.4 dB at tt was for the
+  first, smaller design. Fix: ota1 chopped at the phase rate (cells/ota1.spice): at its inputs
+  (break before make) and at the folding nodes and the top sources' drains (make before break, so
+  the sinks' current always has a path), with CHA = PH1, CHB = PH2 in int1.
+- **Chopper at the folding nodes left the boost amplifiers' flicker in the band.** Run: noise_band
+  at fast/125 C, first chopped OTA (boost amplifiers sensing the cascodes' sources, after the
+  chopper): flicker after chopping 12.0 uV, 64% of the in-band noise from the boost amplifiers'
+  eight devices, SNR 81.2 dB. Cause: their noise sets the folding node's voltage, and the sinks'
+  gds (~120 uS at fast/125 C, the kit's low Early voltage) turns it into a current after the
+  chopper. Tried: 8u/8u aux devices (5.9 uV, 83.7 dB); sinks at L = 4 um (worse, 82.7 dB: F fell
+  toward triode). Fix: the boost amplifiers sense F1/F2 before the folding-node chopper and reach
+  the cascode gates through a fourth chopper (TGs, break before make): 0.39 uV after chopping,
+  chop residue 0.03%, SNR 85.0 dB at fast/125 C, white-limited.
+- **Boost amplifiers' thermal noise against settling.** Run: noise1 and the settling deck's 2 MHz
+  run at slow/125 C (a private copy that reads X1 at the phase ends). The boost amplifiers were
+  58-65% of OTA1's thermal share (their noise reaches the output through the folding nodes'
+  capacitance over the boost loop's bandwidth). A 0.94 pF capacitor on each cascode gate cut the
+  OTA's share from 125 to 80 uV but slowed the boost loop to ~3 MHz: X1 overshot and crept back over
+  30-50 ns, 0.4 mV left at the phase end and settling 0.86% (row: 0.1%); without the capacitor,
+  with 8u/8u aux devices, the boost loop rang (9 mV tails). Kept: aux inputs 2u/2u at 5 uA a device,
+  mirrors 1u/4u (low gm, so they add little noise), 0.16 pF on each gate: 0.005 mV left at the
+  phase end, white 98.6 uV a sample at fast/125 C (85.1 dB). No boost at all read 93 uV and settled
+  as well, but A0 fell to 46-51 dB balanced (36-38 dB at full swing), and loop1's operating-point
+  check needs a0_dm_db >= 60 dB (design review L4): the boost stays.
+- **The bias block's VCASN let the folding nodes range over 0.15..0.33 V across the corners.** Run:
+  ota_ac at tt, slow, fast and slow/125 C with node voltages printed. At fast/125 C the NMOS
+  cascodes went into triode at the low output (full-swing A0 36 dB with no boost). Fix: ota1 makes
+  its own cascode-gate voltages from weak diodes (XMDN 0.3u/0.7u, XMDP 3.15u/1.5u at 10 uA), tuned
+  by ota_ac so that F1/F2 sit at 0.20..0.25 V and the top sources have ~0.2 V at every corner; a
+  VCP diode of 3.5u/1u left the top sources at 0.13..0.16 V (triode, A0 ~60 dB) and 2.8u/1u at
+  0.27 V (the cascodes starved at full swing); ota1's VCASN and VCASP ports went.
+- **A0 below the 70 dB target at slow/125 C at full swing: attempt 3 (issue 11).** ota_ac,
+  schematic, with the chopped 1.8x ota1: balanced 68.9 / 70.7 / 63.9 / 65.2 dB and at 0.4 V
+  differential 64.3 / 68.3 / 53.2 / 52.2 dB at tt / slow / fast / slow 125 C (the PMOS cascode at
+  L = 1.5 um, +0.6 dB at fast over 1 um). Cause: the kit's low Early voltage and ~0.37 V for each
+  two-device stack at 1.14 V; the gain boost is held to ~2x the main loop's crossover by settling and
+  noise (previous entries). Open: pending (ota1_a0_70db); the model carries the gain against swing.
+- **Thermal SNR short of 86 dB at fast/125 C (L7), attempt 2.** noise1 (estimate, schematic): input
+  branch 90.8 dB, DAC 93.5 dB, OTA 88.4 dB, total 85.65 dB after the 1.8x capacitors and the 1.8x,
+  chopped, quieter ota1 (attempt 1: 81.6 dB). Open: pending with that figure; noise_band, which also
+  counts the bias block and sc2's switches, reads 85.1 dB of white at fast/125 C.
+- **ota1 layout after the chopper netlist: `make layout` stopped ("ports with no device").**
+  Cause: layout/ota1_part.py's rows still held the first netlist's devices; the new ports (CHA..
+  CHB_B) had no device placed, and a device left out of the rows would only have shown in LVS.
+  Fix: rows for the four choppers (each one group: every switch in four units, the two states
+  interleaved, the second half mirrored with the sides swapped), the cascode-gate bias and the
+  boost mirrors; the script now stops unless every MOS of the netlist is drawn whole.
+- **ota1 layout, first cut: the two sides' nets saw the clocks unequally.** Extracted (tt): GB
+  coupled 7.8 fF more to CHA than GA, F2 4.1 fF more to CHB_B than F1, B1 1.0 fF more to CHA,
+  AT2 3.0 fF more to CHB. Cause: switch units all drawn one way round (gate contact left), so a
+  translated group is no mirror; a side's Metal3 track laid beside a clock's track, and long Metal4
+  trunks beside clock trunks. Fix: the mirrored half's units drawn flipped; tracks from the row up:
+  clocks, supply, the sides nested, a second supply track as a shield; each side's trunk pair
+  flanked by quiet trunks, moving nets 6 um off, the clocks' trunks left of the rows. Every
+  side-to-clock difference is now under 0.05 fF but G1/G2's (0.23 fF, CHA_B).
+- **ota1 layout: nested tracks left the upper side's climbs longer.** F1/F2 differed 11 fF
+  (GA-F1 against GB-F2 3.1 fF): each climb of the upper side is longer by the nest's height. Fix:
+  every climb of a side reaches its partner's track height (as in sc1's plates): F1/F2 2.4 fF, GA/GB
+  0.4 fF, G1/G2 0.6 fF of ~50-135 fF. Chopped residual offset on the extracted netlist, no mismatch
+  (`signoff sim signoff/ota1.toml ota1_offset --corner tt --at chop=1 --samples 0`): 0.079 mV
+  before this and the trunk flanks, 0.018 mV after (schematic: 0).
+- **ota1 layout: 45,500 um2 at the first cut.** Cause: the new devices appended to the old rows
+  made them 58 to 168 um wide, and the capacitor column stands right of the widest. Fix: rows
+  rebalanced (boost chopper beside the CMFB switches, top chopper with the top sources, the top
+  sources in three rows): 37,095 um2 (171 x 217 um, the clocks' trunks included).
 
 ## clkgen, dacdrv, comparator (cells/clkgen.spice, dacdrv.spice, comparator.spice; benches comparator, timing)
 
@@ -332,6 +435,26 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   schematic now lacks the summing-node and output capacitance that shapes the step). Open: pending
   until the extracted core runs in the sign-off.
 
+- **Settling bench: the two runs stepped over different X1 levels.** Run: settling at slow/125 C
+  with the chopped 1.8x ota1 (schematic): 1.29%, while X1 at the 2 MHz run's phase ends had
+  settled to 0.005 mV. Cause: the 10x slower run started from its own power-up and sat at X1 =
+  0.27..0.57 V differential, beyond R1's 0.4 V, where the OTA's gain is ~40 dB: its +0.2 V steps
+  fell 1.3% short for that alone (the first design's run sat at 0.28..0.59 V too). Tried: a bench
+  comparator on X1 for the run-in's bit (bang-bang): 0.018% at slow/125 C, but a ternary, then a
+  tanh of X1 into the flip-flop's D, stopped runs with 'timestep too small' (an edge at any time in
+  the 10 ns-step run). Fix: both runs share the power-up and 16 phases of run-in at 2 MHz, then one
+  goes on at 2 MHz and the other at 200 kHz (each stimulus a 2 MHz source joined to a {tclk} one at
+  an instant where both are level): 0.0079% at slow/125 C and 0.0018% at -40 C (schematic), X1 over
+  -0.18..+0.12 V in both runs. The slow run is 37 us now (was 72.8 us). The mended bench still sees
+  a real tail: the ota1 with 0.94 pF on its cascode gates (the slow boost loop above) reads 0.26% at
+  slow/125 C.
+- **What the chopper costs in settling (issue 11, part 2).** Run: the mended settling bench at slow,
+  schematic, once with int1 as built and once with the chopper held in state A (the
+  fault_chopper_tied patch applied to a copy): 0.0079% and 0.0075% at 125 C, 0.0018% and 0.0019%
+  at -40 C. The OTA's output does not flip (the signal passes two choppers), so the chopper costs
+  ~0.0005% of a full-scale step; its switches' R_on adds ~8 mV of drop at the folding nodes and
+  ~9 mV at the top sources (of the headroom the full-swing gain needs).
+
 ## Real-number model and decimator (model/sdm.sv, model/blocks.py, rtl/sinc3.sv)
 
 - **noise1 on the extracted first integrator.** Run: `signoff sim signoff/sdm.toml noise1 --corner
@@ -358,4 +481,53 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   9.1 um half-units belong, wb 0.25 for 0.125; the model reads it from the netlist and SNDR falls
   to 67.4 to 67.7 dB at the six points of the sndr row (`signoff run --only faults`, 2026-12-23,
   stopped once the model rows had run), against 77.4 to 78.0 dB clean.
-
+- **Model terms from simulation (design review M3): the slew bench read the transfer's feedthrough,
+  not the slew.** Run: first benches/slew.sp at tt, largest |dX/dt| over a 5 ns window: 9.8e7 V/s on
+  X1. Cause: at a transfer the summing node jumps and the output follows it through Cf at once,
+  against the step (~0.5 V on X1 for a 0.2 V step, as fast as the switches); the OTA then slews the
+  other way at ~1.4e7 V/s. Fix: the largest rate in the step's direction (1.32 to 1.42e7 V/s on
+  0.1 and 0.2 V steps alike: the feedthrough makes every transfer slew). The model's settling still
+  starts each step from the previous output, without that jump (noticed, not modelled).
+- **Open-loop slew pattern: X2 left its range before the pattern.** Run: slew.sp at tt with eight
+  phases of run-in (U = 0, bit alternating): X1 sat at +0.05 V and X2 drifted to +0.87 V; after two
+  phases X1 was +0.15 V and X2 +0.37 V. Cause: the flip-flop's reset bit (-1) acts while the bias
+  starts, and in open loop nothing pulls the integrators back; at slow/-40 C the OTAs come up only
+  ~1 us after the ramp. No fixed six-phase pattern gives X2 a large step inside +-0.45 V from every
+  start within +-0.2 V (a search on the loop's equations). Fix: five phases of run-in, then the
+  deck reads X2's sign and runs again with the pattern mirrored to it (pol); from any start with
+  X1 within +-0.2 V and pol X2 within 0..0.4 V the pattern gives X1 a 0.2 V step and X2 one of at
+  least 0.175 V inside +-0.5 V.
+- **ngspice control language: `vector(n)` is 0 .. n-1, not zeros.** Seen: slew.sp printed
+  dx2_max_v = 1.0 and one step too many. Fix: `vector(2) * 0`. Also: `meas ... find v(a) - v(b)`
+  is refused (bad syntax of WHEN): measure a `let` vector; a vector made before `reset` lives in
+  the first run's plot (`tran1.name`).
+- **One ngspice process, one mismatch sample.** Tried: `setseed N` then `reset` between comparator
+  runs in one process: both read the same offset (46 uV, seed 1's). Fix: one run a seed, each with
+  its own header (`.option seed=N`, the kit's `_mismatch` sections).
+- **The gain table made a model record 3x to 8x slower.** Run: 65536 samples in Icarus, 12.4 s
+  against 1.5 s (callgrind: ~525k instructions a sample against 136k). Cause: Icarus spends ~1.5 us
+  on each function call (an automatic function's frame) and on each loop iteration, not on the
+  arithmetic: a looped table integral, a Newton step with its own calls, a Gaussian function and a
+  looped 1/f bank. Fix: the table's integral at each level precomputed (one lookup a call), one
+  explicit step from the constant-gain answer (no derivative call), the OTA input of the settled
+  output carried to the next sample, the Gaussian as a macro, the bank's seven filters written
+  out: ~3.5 s a record (the ideal model's bits unchanged, byte for byte).
+- **A 1/f test on four seeds read the lowest decade 1.3 dB low.** Run: the ideal model with
+  flicker_k_v2 = 1e-9, DC input, decade powers of Y Vref: 183..1830 Hz -1.32 dB, 1830..18300 Hz
+  -0.10 dB (four seeds); a log-domain fit of the bins read -2.1 dB (the log of an exponential
+  variable is biased by -2.5 dB). Cause: ~30 bins in the lowest decade, 1.3 dB of spread a seed;
+  sixteen seeds read -0.01 and +0.13 dB. Fix: the test takes band powers (no logs) over eight
+  seeds, and checks the upper decade and the two-decade total within 1 dB, the slope within 2 dB a
+  decade.
+- **The slew bench read a rate from an integrator that did not integrate.** Run: the model bench at
+  slow/-40 C (schematic, ota1 as in the tree at 04:40): sr1 = 4.9e7 V/s against 1.2e7 at the same
+  corner an hour before. X1 went from 0.01 V to +0.83 V in the phase where the loop's equation
+  asks -0.2 V, then rang; the rate came from a later phase's recovery. Fix: slew.sp checks each
+  phase that starts and, by the equation (ideal coefficients, X2's from the X1 read), ends inside
+  +-0.5 V: a step off the equation's by more than 15% + 15 mV prints the rate as 0 and counts
+  slew_bad_steps, and the model bench fails with that reason. Open (the circuit's, not the
+  bench's): at slow/-40 C the first integrator of that tree misses a 0.2 V step.
+- **comparator_offset: 'timestep too small' with a 0.5 ns largest step.** Run: the model bench at
+  slow/-40 C, seed 1, stopped at 571 ns (trouble reported at vdda). Fix: 0.2 ns (that seed reads
+  -425.4 uV against -426.1 uV at 0.1 ns and -488 uV at 0.25 ns); all 16 seeds ran at slow/-40 C
+  and fast/-40 C.
