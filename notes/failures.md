@@ -102,6 +102,17 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   areas). Cause: the switches (1.8x wider for M5) and the MIM units carry ~22 fF each; the wiring is
   ~4 fF, what layout can still move. Open: smaller DAC switches within the R_on budget, or the gain
   error and mismatch of ~48 fF taken into the model and rows.
+- **DAC plate load, attempt 3: the DAC's switches 0.75x narrower (REFP TG, REFN, VG).** Run (a
+  copy, schematic, 2026-12-24): `signoff sim signoff/sdm.toml plates1 --corner tt --schematic`:
+  plate load 20.84 -> 15.63 fF (the switches' models; the extracted plates add Cd1's own ~22 fF
+  and ~4 fF of wiring, so ~43 fF drawn); `switches` at slow/-40 C: R_on REFP 414 ohm and VG
+  252 ohm at full width, so tau_dac = 666 ohm x 4.5 pF = 3.0 ns becomes 4.0 ns at 0.75x, the
+  4 ns limit with no margin. Not kept. Cause of the miss: Cd1's MIM bottom plate (Metal5 to
+  substrate, ~14 fF for one 38.6 um unit on each plate, an anti-parallel pair) and the
+  neighbouring units' plates already carry ~22 fF a plate, over the 15 fF budget before any
+  switch; the budget was written for the 28.8 um units. Three attempts (redraw, wider gaps,
+  narrower switches) leave it out of reach with Cd1 = 4.5 pF in MIM; the ~48 fF stays pending,
+  and the model carries each plate's extracted load (its gain error shows in dc's model_err_fs).
 
 ## ota1, ota2, bias (cells/ota1.spice, ota2.spice, bias.spice; benches ota_ac, ota1_offset, startup)
 
@@ -377,6 +388,17 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   estimate). A 10 ns maximum step cut the iterations by 9% and reltol 1e-3 by 45%, but neither
   holds the whole set (previous entry but one). Open: listed in signoff/pending; the next cuts are
   devices (ota1 and ota2 are 61 transistors each, 32 of them CMFB switches) and edges a phase.
+  Attempt 2 (design review M6, issue 11): trtol 7 through the power-up (360 ns), then
+  `option trtol=50` and a 10 ns maximum step (`stop when time > 360n`, run, option, `delete all`,
+  `resume`; without `delete all` the resumed run halts at once, since the stop is still set).
+  Compared once, outside CI, on the extracted first integrator (chopped ota1, 1.8x sc1) at tt,
+  -0.5 / +0.25 / +0.5 FS, `signoff sim signoff/sdm.toml dc --corner tt --at vin=-0.5,0.25,0.5 -j 3`
+  in two copies side by side (six runs at once, 2026-12-24): plain setting err_fs 0.0020591 /
+  0.0014535 / 0.0024225 and model_err_fs 0.00036337 / 0.00060562 / 0.00072674, ~19 min a run;
+  the new setting 0.0019380 / 0.0014535 / 0.0024225 and 0.00024225 / 0.00060562 / 0.00072674,
+  ~11 min a run (1.7x). The largest change is 0.00012 FS, inside the 0.001 FS the review asks;
+  x1_peak_v moves 0.001 to 0.016 V (a peak of single samples). Adopted in benches/dc.sp; that all
+  15 runs go through is CI's to show (the review's reltol 1e-3 attempt above stopped 8 of 12).
 - **Settling bench switched the DAC bit inside the ending phase (design review L3).** Run:
   settling at slow: 0.27% (-40 C) and 0.44% (125 C) against 0.1%. Cause: the bench's bit came from a
   pulse 2 ns after each CLK edge, but the phase ends a lead after CLK, so dacdrv swapped the DAC
