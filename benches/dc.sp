@@ -6,23 +6,15 @@ sdm dc bench: the whole modulator on transistors converting a DC input of {vin} 
 * mean_fs and err_fs = |mean - vin|. The bias block's own power-up is judged by the startup bench.
 * Also printed: x1_peak_v (largest |X1| differential, review R1) and vg2_cm_v (the second
 * integrator's summing-node common mode at the end of the run, review R10).
-* Time step (design review M6): ngspice's default trtol of 7 through the power-up (the first
-* 360 ns), then trtol = 50 with a 10 ns maximum step for the rest. Compared once with the plain
-* run (trtol 7 throughout, no maximum step given) on the extracted first integrator at tt, -0.5, +0.25
-* and +0.5 FS (2026-12-24, notes/failures.md): err_fs and model_err_fs within 0.00013 FS of it,
-* ~11 min a run against ~19 min, six at once. `delete all` drops the stop before `resume`: with
-* it still set, the resumed run halts at once.
+* Time step: ngspice's default trtol throughout. Design review M6's faster step (trtol 50 with a
+* 10 ns maximum step after the power-up) stopped 2 of the 15 runs in CI (notes/failures.md).
 .param vdd=1.2 vddd=1.2 vin=0.25
 .include benches/sdm_env.spice
 .save v(dout) v(dclk) v(vinfs) v(xdut.x1p) v(xdut.x1n) v(xdut.xi2.vgp) v(xdut.xi2.vgn)
-.tran 2n 72.2u 0 10n uic
+.tran 2n 72.2u uic
 .control
 set num_threads=1
-stop when time > 360n
 run
-option trtol=50
-delete all
-resume
 let x1d = v(xdut.x1p) - v(xdut.x1n)
 let vg2 = (v(xdut.xi2.vgp) + v(xdut.xi2.vgn)) / 2
 let x1abs = abs(x1d)

@@ -23,10 +23,14 @@ sdm slew bench: both integrators' large steps, output slew rate of X1 and X2 (de
 * are 20 ns after the clock edges, away from the sampling instants.
 * Reading. Each phase's step is X at its end less X at the previous end, each read 1 ns before
 * the CLK edge. A phase is checked when it starts inside +-0.5 V (the OTA's range) and the loop's
-* equation (ideal coefficients; X2's from the X1 read at the previous end) puts its end there too:
-* its step must then be the equation's within 15% + 15 mV (the built coefficients, plates and
-* finite gain differ by a few %); otherwise the integrator does not integrate as the loop says,
-* and its rate is printed as 0 (the model bench fails). At a transfer the summing node jumps and
+* equation (X2's from the X1 read at the previous end) puts its end there too: its step must then
+* be the equation's within 15% + 15 mV (plates and finite gain differ by a few %); otherwise the
+* integrator does not integrate as the loop says, and its rate is printed as 0 (the model bench
+* fails). The equation's coefficients are the .params ka1, kb1h, ka2, kwb, kwd: the architecture's
+* by default; model/blocks.py gives the ones built in the simulated netlist (each the mean of the
+* two sides and paths, from model/caps.py), so a capacitor built other than drawn on paper moves
+* the model's figures instead of stopping its bench. The pattern's choice above uses the
+* architecture's. At a transfer the summing node jumps and
 * the output follows it through Cf at once, against the step (a capacitive divider, as fast as the
 * switches; up to ~0.5 V on X1): that is not the OTA's slew. Then the OTA drives the output the
 * other way, in the step's direction, at most at its slew rate. So, over the checked phases whose
@@ -39,6 +43,7 @@ sdm slew bench: both integrators' large steps, output slew rate of X1 and X2 (de
 *   dx1_max_v, dx2_max_v: the largest step read, so that a reader sees the steps taken;
 *   slew_pol: the pattern's sign.
 .param vdd=1.2 vddd=1.2 tclk=500n pol=1
+.param ka1=0.2 kb1h=0.1 ka2=0.5 kwb=0.125 kwd=0.075
 .include cells/ota1.spice
 .include cells/ota2.spice
 .include cells/sc1.spice
@@ -98,13 +103,24 @@ xi2 vdda 0 x1p x1n refp refn vcm x2p x2n ibp2 vcasn vcasp vocm
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b int2
 * the strobe's load: a kit inverter in place of the comparator's clock input
 xstrld strobe_ld strobe vddd 0 sg13g2_inv_1
-.save v(x1p) v(x1n) v(x2p) v(x2n)
+* the equation's coefficients as node voltages, for the .control part to read (not circuit)
+Vka1 nka1 0 {ka1}
+Vkb1h nkb1h 0 {kb1h}
+Vka2 nka2 0 {ka2}
+Vkwb nkwb 0 {kwb}
+Vkwd nkwd 0 {kwd}
+.save v(x1p) v(x1n) v(x2p) v(x2n) v(nka1) v(nkb1h) v(nka2) v(nkwb) v(nkwd)
 .control
 set num_threads=1
 * the run-in alone: X2's sign at its end sets the pattern's
 tran 1n 1.35u uic
 let x2run = v(x2p) - v(x2n)
 meas tran x2start find x2run at=1349n
+let ka1 = v(nka1)[0]
+let kb1h = v(nkb1h)[0]
+let ka2 = v(nka2)[0]
+let kwb = v(nkwb)[0]
+let kwd = v(nkwd)[0]
 let slew_pol = 1
 if x2start < 0
   let slew_pol = -1
@@ -116,8 +132,13 @@ let x1d = v(x1p) - v(x1n)
 let x2d = v(x2p) - v(x2n)
 * onto a 1 ns grid (tran's step): index i is time i ns
 linearize x1d x2d
-* the pattern's sign, from the first run's plot (tran1)
+* the pattern's sign and the equation's coefficients, from the first run's plot (tran1)
 let slew_pol = tran1.slew_pol
+let ka1 = tran1.ka1
+let kb1h = tran1.kb1h
+let ka2 = tran1.ka2
+let kwb = tran1.kwb
+let kwd = tran1.kwd
 * for phases 5..10 (index i = k - 5): the input sampled in the phase before, U(k-1), and the bits
 * that the DAC uses, Y(k-1) and Y(k-2) (the run-in's Y(3) = -1 and Y(4) = +1 are not mirrored)
 let uprev = vector(6) * 0
@@ -163,12 +184,12 @@ while m < 2
     let xa = xs[$&a1]
     let xb = xs[$&b1]
     let step = xb - xa
-    * the loop's step with the architecture's coefficients (a1 = 0.2, b1/2 = 0.1, a2 = 0.5,
-    * wb = 0.125, wd = 0.075, Vref = 0.5 V); X2's from X1 at the previous phase's end
+    * the loop's step with the coefficients (by default a1 = 0.2, b1/2 = 0.1, a2 = 0.5,
+    * wb = 0.125, wd = 0.075; Vref = 0.5 V); X2's from X1 at the previous phase's end
     if m = 0
-      let ideal = 0.2 * uprev[$&i] - 0.05 * (yp1[$&i] + yp2[$&i])
+      let ideal = ka1 * uprev[$&i] - 0.5 * kb1h * (yp1[$&i] + yp2[$&i])
     else
-      let ideal = 0.5 * x1d[$&a1] - 0.5 * (0.125 * (yp1[$&i] + yp2[$&i]) + 0.075 * (yp1[$&i] - yp2[$&i]))
+      let ideal = ka2 * x1d[$&a1] - 0.5 * (kwb * (yp1[$&i] + yp2[$&i]) + kwd * (yp1[$&i] - yp2[$&i]))
     end
     if abs(xa) <= 0.5 & abs(xa + ideal) <= 0.5
       if abs(step - ideal) > 0.15 * abs(ideal) + 0.015

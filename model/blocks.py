@@ -156,10 +156,18 @@ def settling_window(folder, header, netlist):
 
 
 # ---- slew -------------------------------------------------------------------------------------
-def slew_rates(folder, header, netlist):
-    """(sr1, sr2) in V/s and the slew bench's figures; SpiceError if an integrator missed a step of
-    the loop's equation inside its range, or no step could be read."""
-    values = run(compose("benches/slew.sp", folder, header, netlist),
+def slew_coefficients(p):
+    """The slew bench's .params: the loop's coefficients as built (coefficients()), each the mean
+    of its two paths."""
+    return [f"ka1={(p['a1_p0'] + p['a1_p1']) / 2:.6g}", f"kb1h={p['b1h']:.6g}",
+            f"ka2={(p['a2_p0'] + p['a2_p1']) / 2:.6g}", f"kwb={p['wb']:.6g}", f"kwd={p['wd']:.6g}"]
+
+
+def slew_rates(folder, header, netlist, p):
+    """(sr1, sr2) in V/s and the slew bench's figures, its equation on the built coefficients p;
+    SpiceError if an integrator missed a step of the loop's equation inside its range, or no step
+    could be read."""
+    values = run(compose("benches/slew.sp", folder, header, netlist, params=slew_coefficients(p)),
                  need=("sr1_v_per_s", "sr2_v_per_s", "slew_steps1", "slew_steps2",
                        "slew_bad_steps1", "slew_bad_steps2"))
     for n in (1, 2):
@@ -306,7 +314,7 @@ def simulate(folder, header, netlist, noise=True, offsets=True):
     p["a0_step_v"] = GAIN_STEP_V
     for i in (1, 2):
         p[f"tau{i}_s"] = 1 / (2 * math.pi * ota[f"ota{i}_fc_hz"])
-    p["sr1_v_per_s"], p["sr2_v_per_s"], slew = slew_rates(folder, header, netlist)
+    p["sr1_v_per_s"], p["sr2_v_per_s"], slew = slew_rates(folder, header, netlist, p)
     p["t_settle_s"], timing = settling_window(folder, header, netlist)
     p["vref_v"] = 0.5
     p["published"] = 0

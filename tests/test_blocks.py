@@ -145,3 +145,16 @@ def test_has_chop_reads_the_decks_parameter_line(tmp_path):
     assert blocks.has_chop(with_chop)
     assert not blocks.has_chop(without)
     assert not blocks.has_chop(tmp_path / "missing.sp")
+
+
+def test_slew_coefficients_are_the_built_ones_each_the_mean_of_its_paths():
+    # the slew bench's equation takes the built coefficients: a doubled wb (sc2's Cwb drawn from
+    # whole units) must reach the deck as 0.25, and unequal paths as their mean
+    built = {"a1_p0": 0.21, "a1_p1": 0.19, "b1h": 0.1, "a2_p0": 0.5, "a2_p1": 0.48,
+             "wb": 0.25, "wd": 0.075}
+    assert blocks.slew_coefficients(built) == ["ka1=0.2", "kb1h=0.1", "ka2=0.49", "kwb=0.25", "kwd=0.075"]
+
+
+def test_slew_coefficients_refuse_a_missing_coefficient():
+    with pytest.raises(KeyError):
+        blocks.slew_coefficients({"a1_p0": 0.2, "a1_p1": 0.2, "b1h": 0.1, "a2_p0": 0.5, "a2_p1": 0.5, "wb": 0.125})

@@ -130,22 +130,40 @@ the sign-off run it names in its title; the layout pictures by `make layout` (`l
 `model/sdm.sv` is one phase per sample and reads like the loop's equations (architecture section
 1). It carries each double-sampled branch's two paths on their own (a1 and a2; in the published
 realization c1 and c2 too), the floating branches' plate parasitics, plate a and plate b in turn
-(design review L1: their mean is a DAC gain error, their difference folds noise), each OTA's finite
-DC gain (leak and gain error of a parasitic-insensitive integrator), its bandwidth and slew as
-incomplete settling within the 235 ns phase, the comparator's offset, and one seeded Gaussian a
-sample for the first integrator's kT/C and OTA noise. The `model` and `dc` benches take its
-parameters at their own corner from block simulations (`model/blocks.py`): sc1's and sc2's
-capacitors read from the simulated netlist (sc1 extracted), `benches/ota_ac.sp` for each OTA's gain
-at full swing, its loop's crossover and current, and `benches/noise1.sp` for the noise (an estimate
-from .noise: ngspice has no periodic noise analysis; it counts the bias block and the load too;
-the `dc` bench leaves it out and runs the model noiseless, as ngspice's transient is).
-The comparator's offset is 0 there: the nominal circuit is symmetric and no mismatch is drawn.
+(design review L1: their mean is a DAC gain error, their difference folds noise; the mismatch row
+perturbs them as the two paths they are, design review M3), each OTA's DC gain against its output
+swing (leak and gain error of a parasitic-insensitive integrator, compressing at large swings, so
+the model has harmonics), its bandwidth and slew as incomplete settling within the transfer
+window, the comparator's offset, OTA1's residual offset after chopping, and the first
+integrator's noise as a seeded spectrum: white a sample plus a 1/f part. The `model` and `dc`
+benches take its parameters at their own corner and temperature from block simulations
+(`model/blocks.py`):
+
+| term | from |
+|---|---|
+| coefficients, each path and plate | sc1's and sc2's capacitors read from the simulated netlist (sc1 extracted) |
+| OTA gain against swing | `benches/ota_ac.sp` at 0, 0.1, 0.2, 0.3 and 0.4 V differential output |
+| bandwidth, current | `benches/ota_ac.sp`: each loop's crossover in the transfer phase with its real capacitors |
+| slew rate | `benches/slew.sp`: each integrator's largest rate in a large step, with the real clkgen, dacdrv and bias |
+| transfer window | `benches/timing.sp`: the phase less the later of the non-overlap gap and the DAC lines' closing, less the early phases' lead |
+| comparator offset | `benches/comparator_offset.sp`, 16 fixed-seed mismatch samples, the worst of mean +- 3 sigma |
+| OTA1's chopped residual offset | `benches/ota1_offset.sp` with chop = 1, 4 fixed-seed mismatch samples, the worst of mean +- 3 sigma, times 2 at the input |
+| noise | `model/noise_band.py` (the `noise_band` bench): white a sample and the in-band 1/f level after chopping, both referred to the input, an estimate from .noise (ngspice has no periodic noise analysis) |
+
+The `dc` bench runs the model noiseless and with zero offsets, as ngspice's transient is (its
+devices are silent and its nominal circuit symmetric), so that model_agreement compares like
+with like.
 
 Tests (`tests/test_model.py`): the ideal parameters reproduce the ideal loop of
 `model/ideal_loop.py` within 0.3 dB; 15 fF of plate difference on I1 reads far below it (65.8 dB
 against 79.6 dB, the design review's figure is 65.7 dB) and equal plates stay within 0.3 dB; the
-DC mean follows 2 b1h / (2 b1h + cp) with a plate parasitic cp; a missing, garbled, incomplete or
-doubled parameter file stops the model with a message naming the fault.
+DC mean follows 2 b1h / (2 b1h + cp) with a plate parasitic cp; a gain that falls with swing
+(1/A = k2 v^2, k2 = 0.32 at -6 dBFS) gives the HD3 of the charge balance (-70.1 dBc) within 1 dB,
+compressive in phase, and a rising one turns the harmonic over; a constant gain of 10 gives the
+finite-gain integrator's DC mean; +20 mV of input offset reads +0.04 FS while the comparator's
+offset is shaped out; a 1/f source of k = 1e-9 V^2 holds k ln 10 in each decade within 1 dB
+(-10 dB a decade) and a white one 2 sigma^2 / fs, with seeds that repeat; a missing, garbled,
+incomplete or doubled parameter file stops the model with a message naming the fault.
 
 ## What changed from the published design, and why
 
@@ -165,6 +183,14 @@ doubled parameter file stops the model with a message naming the fault.
   bilinear branch wb and a branch wd never switched off the summing node. Same loop, same poles,
   and every DAC branch is one capacitor per side in both phases. The model shows the difference
   at +-1% path mismatch (mismatch_drop, and the published realization's drop, in the results).
+- **OTA1 chopped at the phase rate (design review M1)**: the published design's OTAs are plain;
+  here OTA1's flicker noise, counted over the band, would have held the SNDR near 74 dB (design
+  review M1's estimate). Choppers
+  at its inputs, its folding nodes, its top sources and its gain-boost amplifiers swap each phase
+  (PH1/PH2), so its slow noise and offset alternate in sign each sample: the input branch carries
+  them to fs/2, out of the band, and the floating bilinear DAC branch cancels an offset of
+  alternating sign. What stays is a residual of the switches' charge and mismatch, which the model
+  takes from a mismatch transient.
 - **Anti-parallel floating capacitors (design review L1)**: a MIM's bottom plate sees the
   substrate and its top plate does not, and each plate of a floating branch visits the summing
   node in alternate phases, so a difference between the plates' parasitics acts as a

@@ -397,8 +397,14 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   0.0014535 / 0.0024225 and model_err_fs 0.00036337 / 0.00060562 / 0.00072674, ~19 min a run;
   the new setting 0.0019380 / 0.0014535 / 0.0024225 and 0.00024225 / 0.00060562 / 0.00072674,
   ~11 min a run (1.7x). The largest change is 0.00012 FS, inside the 0.001 FS the review asks;
-  x1_peak_v moves 0.001 to 0.016 V (a peak of single samples). Adopted in benches/dc.sp; that all
-  15 runs go through is CI's to show (the review's reltol 1e-3 attempt above stopped 8 of 12).
+  x1_peak_v moves 0.001 to 0.016 V (a peak of single samples). Then the clean-clone CI (run G,
+  2026-12-24, 2714 s against ~61 min before) ran all 15 with it: 13 went through (err_fs 0.00024
+  to 0.0027), but fast at -0.25 FS stopped at 39.105 us and fast at 0 FS at 26.605 us ('timestep
+  too small', trouble at vdda, the stop of design review L2), so convert_corners and
+  model_agreement had no value there and the sign-off failed. Not adopted: benches/dc.sp is back
+  on the plain setting (trtol 7 throughout, no maximum step given), whose 15 runs went through in
+  run F and set 1; R4 stays pending. A next try would need the edge cascades' steps held as the
+  breakpoints hold them at trtol 7, or a looser trtol only in the tails between edges.
 - **Settling bench switched the DAC bit inside the ending phase (design review L3).** Run:
   settling at slow: 0.27% (-40 C) and 0.44% (125 C) against 0.1%. Cause: the bench's bit came from a
   pulse 2 ns after each CLK edge, but the phase ends a lead after CLK, so dacdrv swapped the DAC
