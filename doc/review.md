@@ -53,3 +53,21 @@ that failed stands in signoff/pending), SIGNOFF PASS for ota1 and sc1.
 | L7: thermal noise left too little margin | noise1 covers the whole first integrator held in each phase and prints each source's share from the charge it leaves on the capacitors (sampling C1; transfer C1 and Cd1, whose noise returns through (1+z^-1); the OTA), an estimate; OTA1's boost amplifiers, current sources and cascodes re-sized (L = 4 um sources), then returned | `noise1` at fast/125 C (`--schematic`: it names sc1's devices) | estimate (schematic), with the re-sized ota1: input branch 88.15 dB, DAC 90.73 dB, OTA 86.73 dB (83.5 dB with the earlier sizes, which are kept: the re-sizing broke settling), total 83.47 dB (81.6 dB as kept) against 86 dB: missed, pending. The input branch and DAC alone cap the total at 86.2 dB with C1 = 5 pF: 86 dB needs ~1.8x the capacitors and a quieter OTA (notes/failures.md). The model's noise (noise1's total with split = 0, on the extracted core; it also counts the bias block and sc2's switches): 112 to 146 uV a sample referred to the input, and the model's SNDR with it 77.4 to 78.0 dB at the six points of the sndr row (CI run F, model), against 76 dB |
 | L8: the comparator bench applied 0.5 mV, not the 1 mV it names | value mended: +-vd/2 a side, +-vd = 1 mV differential | `comparator` at slow | schematic: 0.93 ns decision for 1 mV at slow/-40 C (<= 3 ns); R3's 1.00 ns was at 0.5 mV |
 | L9: the plan's 82 dB quantization acceptance was wrong | budget rebased on the ideal loop's 79.5 dB (architecture section 4); the locked rows are unchanged | `make model` | ideal loop (model, run C): 79.6 dB at -6 dBFS; the three recorded attempts stand, and the pending row ideal_loop_sqnr_82db stays printed as unmet with that figure. The model's effective quantizer gain (least squares, sum |X2| / sum X2^2): 12.4 to 12.5 per volt at -6 dBFS (CI run F, model), against the 10 the poles are placed at |
+
+## Review of the brief as built (M1 to M6)
+
+Runs named: run G is the clean-clone `.ci/run` of commit 1d5ef9f (2026-12-24 06:40, 2714 s; SIGNOFF
+FAIL for sdm: two dc runs stopped with M6's time step and the model fault was read as an error,
+both mended since; SIGNOFF PASS for ota1 and sc1); every figure of run G quoted here comes from
+benches and circuits that are unchanged since. Run H is the clean-clone `.ci/run` of the
+commit that carries this table (7efbba7, 2026-12-24 07:28, 5215 s; SIGNOFF PASS for sdm, ota1 and sc1; the four sdm faults and sc1's layout fault caught). ota1 and sc1 are
+extracted (fingers joined) in every run below unless it says schematic.
+
+| finding | fix | run | result |
+|---|---|---|---|
+| M1: OTA1's flicker noise never counted | OTA1 chopped at the phase rate (inputs, folding nodes, top sources, boost amplifiers; CHA/CHB from PH1/PH2); new bench `noise_band` (model/noise_band.py, a command: ota1 in its integrator's feedback network with its real capacitors, flicker over 61 Hz to 20 kHz plus the sampled white noise, each device's share, referred to the input by (C1 + 2 Cd1)/C1, an estimate) and its row noise_band (>= 84 dB, every corner); the model's noise a seeded spectrum (white plus 1/f); planted fault fault_chopper_tied (tests/faults/int1_chopper_tied.patch: the choppers' clocks tied) | noise_band at tt, slow/-40 C, fast/125 C (run G); the model bench at the six points of the sndr row (run G); the fault in runs G and H | noise_band (extracted): 86.30 / 87.74 / 85.40 dB at tt / slow / fast against 84 (met); in-band flicker at the input after chopping 0.18 / 0.17 / 0.32 uV, without chopping 22.7 / 19.7 / 27.2 uV (77.3 / 78.5 / 75.8 dB: the review's ~2.4 dB shortfall), white 8.6 / 7.2 / 9.5 uV in band. The sndr row with the flicker counted (model): 78.30 to 78.93 dB at the six points (worst tt/125 C), against 76 and the issue's 78 (met). fault_chopper_tied: caught by noise_band, 77.3 / 78.5 / 75.8 dB at tt / slow / fast in run G's copy with the patch (and in run H). Noticed: at slow/125 C, not a corner of the row, four sc1 switches' flicker (1.33 uV each, counted whole: no chopper swaps them) lifts the model's 1/f level ~100x (noise_band 86.5 dB there, `signoff sim` by hand) |
+| M2: the drawn DAC plates carry ~170-194 fF each | sc1 redrawn (layout/int1.py): the DAC's switches beside the Cd1 units at the array's centre, plate nets ~35 um, alike, 2 um from neighbours, no shield along them; plates1 prints each plate's load; the layout fault's patch moved to the new plate track; the mismatch row perturbs cp1 and cp2 as two paths | sc1.toml (run G); dc (run H); the model's mismatch_drop (run G) | plate load 47.7 to 48.5 fF (extracted, three corners) against the 15 fF target: missed after three attempts (redraw, wider gaps, 0.75x switches; notes/failures.md), pending sc1_dac_plate_load_15ff: Cd1's own plates carry ~22 fF (MIM bottom plate ~14 fF), the switches' junctions ~22 fF. Plate difference 4.5e-6 fF (<= 1). DC gain error (run H): err_fs at -0.5 / +0.5 FS 0.0021 / 0.0024 (tt), 0.0022 / 0.0025 (slow), 0.0017 / 0.0025 (fast): a DC gain error of ~0.4 to 0.5%, from ~4%. mismatch_drop with the plates perturbed: 0.22 to 0.81 dB (<= 1, met); layout fault caught (runs G and H); sc1 DRC-clean, LVS-matched, 347,920 um2 |
+| M3: model terms assumed | model/blocks.py: slew from benches/slew.sp (each integrator's large step; its equation on the built coefficients), comparator offset from benches/comparator_offset.sp (16 fixed seeds, worst of mean +- 3 sigma), chopped OTA1's residual offset from ota1_offset with chop = 1 (4 seeds, times 2 at the input), the transfer window from timing, OTA gain against swing (ota_ac at 0 to 0.4 V), noise from noise_band; the model bench prints hd3_dbc | model at the six points (run G); dc's model_err_fs (run H); tests/test_model.py (known HD3, 1/f slope and level, offsets) | model (run G, six points): slew X1 8.7 to 18.7 V/us, X2 25 to 37 V/us; transfer window 239.6 to 245.9 ns; comparator offset -13.2 to -25.0 mV; OTA1's chopped residual 0.42 to 0.85 mV at the input; ota1's gain 64.5 dB balanced to 53.8 dB at 0.4 V (fast/125 C); HD3 at -6 dBFS -90.6 to -91.9 dBc; SNDR 78.30 to 78.93 dB. model_err_fs (run H): 0 to 0.00097 FS over the 15 runs (<= 0.01, met) |
+| M4: no row held full-scale conversion away from tt | project row convert_corners: dc.err_fs <= 0.02 FS at every corner and all five inputs (the dc bench's runs; no new run) | dc, 15 runs (run H) | all 15 ran through (transistor part 16 to 21 min each, eight at once); err_fs 0.00012 to 0.0025 FS, worst 0.0025436 at +0.5 FS at slow and fast (<= 0.02, met; under the issue's 0.01 reading); convert_tt worst 0.0024 FS, dc_quarter 0.0012 to 0.0015 FS |
+| M5: thermal noise and OTA1's gain short of budget | C1, Cd1, Cf1 1.8x (9, 4.5, 45 pF; unit 38.6 um), every sc1 switch 1.8x wider; OTA1's current 1.8x (~425 uA at tt), chopped, long current sources | noise1 at fast/125 C (schematic, estimate); ota_ac; settling and supply (run G) | thermal 85.65 dB at fast/125 C (input branch 90.8, DAC 93.5, OTA 88.4 dB) against 86 (81.6 before): missed after two attempts, pending. ota1 A0 at slow/125 C 65.0 dB balanced, 51.1 dB at 0.4 V: missed after three attempts, pending (the model carries it: HD3 above). Settling 0.0029% / 0.020% at slow -40 / 125 C (<= 0.1%, met); supply 0.530 mA (<= 0.6, met); noise_band's total 85.4 dB at fast/125 C (the review's >= 85 dB) |
+| M6: whole-modulator transients set CI's length | candidate time step (trtol 7 through power-up, then trtol 50 and a 10 ns maximum step) compared once outside CI, then run in CI | `signoff sim signoff/sdm.toml dc --corner tt --at vin=-0.5,0.25,0.5` in two copies (2026-12-24); run G; run H | outside CI: err_fs and model_err_fs within 0.00013 FS of the plain setting at the three points, 1.7x faster (~11 against ~19 min). In run G two of the 15 runs stopped (fast at -0.25 FS at 39.1 us, at 0 FS at 26.6 us: 'timestep too small'), so it was not adopted; benches/dc.sp is back on the plain setting. CI time: run G 2714 s, run H 5215 s (the spec check 3514 s, then the four faults 1624 s: fault_circuit_model reruns the model bench at six points, 67.2 to 68.2 dB) against the 30 min aim and the issue's 35 min (pending review_R4_run_time) |

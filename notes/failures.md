@@ -485,6 +485,15 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
 
 ## Real-number model and decimator (model/sdm.sv, model/blocks.py, rtl/sinc3.sv)
 
+- **The model fault read as an error, not a fail (CI run G, 2026-12-24).** fault_circuit_model
+  (sc2's Cwb from whole units: wb 0.25 for 0.125) must fail the sndr row. Cause: benches/slew.sp
+  checked each step against the loop's equation with the architecture's coefficients, so X2's
+  doubled DAC step missed it, the bench printed no rate and the model bench stopped: 'no value'
+  at all six points, which signoff does not count as the row failing. Fix: the equation takes the
+  built coefficients as .params (model/blocks.py's slew_coefficients, from the netlist's
+  capacitors; tests/test_blocks.py), so the slew is read and the model's SNDR carries the slip:
+  67.2 to 68.2 dB in run H (caught). The nominal circuit's rates are unchanged to the last digit
+  (tt, -40 C: 12.55 and 25.34 V/us, both ways).
 - **noise1 on the extracted first integrator.** Run: `signoff sim signoff/sdm.toml noise1 --corner
   fast` (extracted ota1 and sc1): voided in 10 s. Cause: its split sums each device's noise by the
   schematic's instance names, which the extraction renumbers. Fix: a parameter split (default 1);
