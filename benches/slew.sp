@@ -103,24 +103,15 @@ xi2 vdda 0 x1p x1n refp refn vcm x2p x2n ibp2 vcasn vcasp vocm
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b dp1 dp1_b dn1 dn1_b dp2 dp2_b dn2 dn2_b wp wp_b wn wn_b int2
 * the strobe's load: a kit inverter in place of the comparator's clock input
 xstrld strobe_ld strobe vddd 0 sg13g2_inv_1
-* the equation's coefficients as node voltages, for the .control part to read (not circuit)
-Vka1 nka1 0 {ka1}
-Vkb1h nkb1h 0 {kb1h}
-Vka2 nka2 0 {ka2}
-Vkwb nkwb 0 {kwb}
-Vkwd nkwd 0 {kwd}
-.save v(x1p) v(x1n) v(x2p) v(x2n) v(nka1) v(nkb1h) v(nka2) v(nkwb) v(nkwd)
+* the equation's coefficients, as vectors for the .control part
+.csparam ka1={ka1} kb1h={kb1h} ka2={ka2} kwb={kwb} kwd={kwd}
+.save v(x1p) v(x1n) v(x2p) v(x2n)
 .control
 set num_threads=1
 * the run-in alone: X2's sign at its end sets the pattern's
 tran 1n 1.35u uic
 let x2run = v(x2p) - v(x2n)
 meas tran x2start find x2run at=1349n
-let ka1 = v(nka1)[0]
-let kb1h = v(nkb1h)[0]
-let ka2 = v(nka2)[0]
-let kwb = v(nkwb)[0]
-let kwd = v(nkwd)[0]
 let slew_pol = 1
 if x2start < 0
   let slew_pol = -1
@@ -132,13 +123,8 @@ let x1d = v(x1p) - v(x1n)
 let x2d = v(x2p) - v(x2n)
 * onto a 1 ns grid (tran's step): index i is time i ns
 linearize x1d x2d
-* the pattern's sign and the equation's coefficients, from the first run's plot (tran1)
+* the pattern's sign, from the first run's plot (tran1)
 let slew_pol = tran1.slew_pol
-let ka1 = tran1.ka1
-let kb1h = tran1.kb1h
-let ka2 = tran1.ka2
-let kwb = tran1.kwb
-let kwd = tran1.kwd
 * for phases 5..10 (index i = k - 5): the input sampled in the phase before, U(k-1), and the bits
 * that the DAC uses, Y(k-1) and Y(k-2) (the run-in's Y(3) = -1 and Y(4) = +1 are not mirrored)
 let uprev = vector(6) * 0

@@ -1,8 +1,8 @@
 """Merge the fingers of an extracted netlist into one device each, as the schematic draws them.
 
 Magic writes every finger of a MOS as its own device (the chopped ota1 of `make layout`: 369
-fingers, merged into 85 devices with 32 shorted dummies dropped), and ngspice's run time grows with the count of PSP instances. Fingers
-that share gate, bulk, model, width and length and join the same two nets (either way round: the
+fingers, merged into 85 devices with 32 shorted dummies dropped), and ngspice's run time grows
+with the count of PSP instances. Fingers that share gate, bulk, model, width and length and join the same two nets (either way round: the
 device is symmetric) become one device with ng = the finger count, w = the total width, and
 ad/as/pd/ps = the totals that Magic gave on each of the two nets. That is how the kit's
 sg13_lv_nmos/pmos take a multi-finger device with its junctions given (as > 0: no
