@@ -60,11 +60,21 @@ readme-table:
 datasheet-plots:
 	python3 -m tools.datasheet_plots $(or $(FOLDER),build/signoff/sdm) "$$RUN"
 
+# the drawn blocks; int1.py draws ota1 (layout/ota1_part.py) and sc1
+DRAWN := ota1 sc1 ota2 sc2 comparator clkgen dacdrv bias
+KL := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r
+
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/int1.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/ota1_part.py
-	signoff extract layout/extract.toml ota1 sc1
-	mkdir -p build/pex
-	python3 -m tools.pex_merge build/extracted/ota1.spice build/pex/ota1.spice
-	python3 -m tools.pex_merge build/extracted/sc1.spice build/pex/sc1.spice
+	mkdir -p build/gds build/pex
+	$(KL) layout/int1.py
+	$(KL) layout/ota1_part.py
+	for c in $(filter-out ota1 sc1,$(DRAWN)); do $(KL) layout/$$c.py || exit 1; done
+	signoff extract layout/extract.toml $(DRAWN)
+	for c in $(DRAWN); do python3 -m tools.pex_merge build/extracted/$$c.spice build/pex/$$c.spice || exit 1; done
+
+# one block alone (not ota1 or sc1): drawn, extracted, fingers joined
+layout-%:
+	mkdir -p build/gds build/pex
+	$(KL) layout/$*.py
+	signoff extract layout/extract.toml $*
+	python3 -m tools.pex_merge build/extracted/$*.spice build/pex/$*.spice

@@ -29,10 +29,4 @@ XMP4 VCASP VCASP VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 as=0.29p ad=0.29p ps=2.
 XMV1 VOCM VOCM VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ upper diode; long L keeps the current < 1 uA
 XMV2 VSS VSS VOCM VOCM sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ equal lower diode, bulk at its source: equal Vsg, VOCM = VDDA/2
 XCV VOCM VSS cap_cmim w=30u l=30u $ 1.35 pF: keeps VOCM quiet against the CMFB capacitors' kicks
-* ---- estimated wire loads -------------------------------------------------------------------
-XCW1 VBN VSS cparasitic c=10f
-XCW2 VBP VSS cparasitic c=10f
-XCW3 NR VSS cparasitic c=5f
-XCW5 NR2 VSS cparasitic c=5f
-XCW4 SU VSS cparasitic c=2f
 .ends bias

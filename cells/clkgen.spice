@@ -68,15 +68,4 @@ XPD sd STROBE VDDD VDDD sg13_lv_pmos w=0.6u l=2u ng=1 as=0.174p ad=0.174p ps=1.7
 XCD sd VSS cap_cmim w=5u l=5u  $ 37.5 fF: sets D1 with the long-L stage
 XDK DCLK sd VDDD VSS sg13g2_inv_4  $ squares the ramp; two flip-flop clocks, the latch gates and a ~50 fF pin
 
-* ---- estimated wire loads ----
-XCW1 ckb VSS cparasitic c=2f  $ short local net
-XCW2 kdb VSS cparasitic c=2f  $ short local net
-XCW3 kd VSS cparasitic c=3f  $ runs to the phase-2 latch and XI2
-XCW4 h1 VSS cparasitic c=2f  $ short local net
-XCW5 h2 VSS cparasitic c=2f  $ short local net
-XCW6 n1 VSS cparasitic c=3f  $ fans out to three gates
-XCW7 n2 VSS cparasitic c=3f  $ fans out to three gates
-XCW8 sd VSS cparasitic c=2f  $ short local net
-XCW9 STROBE VSS cparasitic c=10f  $ runs to the comparator
-XCW10 DCLK VSS cparasitic c=10f  $ runs to the comparator and dacdrv
 .ends clkgen

@@ -66,14 +66,4 @@ XNWN3 nwn yb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=7.16u 
 XNWNc WN WN_B VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.305p ad=0.87p ps=10.74u pd=7.16u  $ as XNWPc
 XPWNc WN WN_B VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u  $ as XPWPc
 
-* ---- estimated wire loads ----
-XCW1 yb VSS cparasitic c=3f  $ runs to three decode gates
-XCW2 ndp1 VSS cparasitic c=1f  $ stack node
-XCW3 ndn1 VSS cparasitic c=1f  $ stack node
-XCW4 ndp2 VSS cparasitic c=1f  $ stack node
-XCW5 ndn2 VSS cparasitic c=1f  $ stack node
-XCW6 nwp VSS cparasitic c=1f  $ stack node
-XCW8 uwp VSS cparasitic c=1f  $ stack node
-XCW9 uwn VSS cparasitic c=1f  $ stack node
-XCW7 nwn VSS cparasitic c=1f  $ stack node
 .ends dacdrv

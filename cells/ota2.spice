@@ -7,6 +7,8 @@
 * (benches/loop2.sp; was 51.6 dB at fast, 55.5 dB at slow with the old bench), A0 72.0 dB at
 * slow/125 C balanced (benches/ota_ac.sp).
 * Polarity: OUTP - OUTN = +A (INP - INN). The integrator joins CMFB to CMCTL.
+* Wire loads: none here. The block is drawn (layout/ota2.py, build/gds/ota2.gds); its wiring comes
+* from the extraction (build/pex/ota2.spice), which signoff/ota2.toml simulates.
 .subckt ota2 VDDA VSS INP INN OUTP OUTN IBP VCASN VCASP VOCM PH1 PH1_B PH2 PH2_B CMFB CMCTL
 * ---- current input and PMOS mirrors (unit 8u/2u = 5 uA; L=2u for matching and ro) ----
 XMB0 PB0 IBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ IBP diode, 1 unit (5 uA from the bias block); W/L=8 keeps Vdsat ~0.15 V
@@ -84,23 +86,4 @@ XSB23N CB2T PH1 VOCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps
 XSB23P CB2T PH1_B VOCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ TG p-half, 2x n: conducts at ~0.6 V, balances injection
 XSB24N CB2B PH1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ TG n-half, minimum: the CMFB settles over many phases
 XSB24P CB2B PH1_B VBN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ TG p-half, 2x n: conducts at ~0.6 V, balances injection
-* ---- estimated wire loads ----
-XCW1 TAIL VSS cparasitic c=5f
-XCW2 F1 VSS cparasitic c=5f
-XCW3 F2 VSS cparasitic c=5f
-XCW4 G1 VSS cparasitic c=2f
-XCW5 G2 VSS cparasitic c=2f
-XCW6 P1 VSS cparasitic c=2f
-XCW7 P2 VSS cparasitic c=2f
-XCW8 VBN VSS cparasitic c=5f
-XCW9 NB2 VSS cparasitic c=2f
-XCW10 CMFB VSS cparasitic c=5f
-XCW11 OUTP VSS cparasitic c=5f
-XCW12 OUTN VSS cparasitic c=5f
-XCW13 AT1 VSS cparasitic c=2f
-XCW14 AT2 VSS cparasitic c=2f
-XCW15 AD1 VSS cparasitic c=2f
-XCW16 AD2 VSS cparasitic c=2f
-XCW17 PB0 VSS cparasitic c=2f
-XCW18 PB1 VSS cparasitic c=2f
 .ends ota2

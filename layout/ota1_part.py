@@ -1,6 +1,7 @@
 # ota1 drawn from the kit's PCells (IHP SG13G2, KLayout).
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/ota1_part.py
-# writes build/gds/ota1.gds and doc/ota1_layout.png. layout/int1.py imports draw_ota1(ly).
+# writes build/gds/ota1.gds and doc/ota1_layout.png. layout/int1.py imports draw_ota1(ly);
+# layout/ota2.py draws ota2 with draw_ota(ly, spice, name, rows) and its own rows.
 #
 # Plan: rows of devices, each device split into units (one PCell each) placed side by side with
 # their Activ bottoms on the row's line; matched pairs interleaved unit by unit in a common-centroid
@@ -25,10 +26,47 @@ import sys
 import klayout.db as db
 
 
+# ---- the rows (bottom to top), each a list of segments (kind, bulk net, items, dummies) ----
+# A segment has its own tap strip (and n-well); dummies: one at each end, all on the bulk.
+# An item is a device name; (name, k, K), its k-th part of K (fingers shared out); (A, B), a
+# pair interleaved in common-centroid order (ABBA...); (A, B, h, k), row h of k rows of such a
+# pair, A and B swapped in every other row (common centroid over the rows); (A, B, h) is k = 2;
+# ('chop', A1, A2, B1, B2), a chopper's four switches (state A side 1, side 2, state B side 1,
+# side 2; see chop_units).
+CMFB_SWITCHES = ['XSA%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)] + \
+    ['XSB%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)]
+OTA1_ROWS = [
+    [('nmos', 'VSS', [n + 'N' for n in CMFB_SWITCHES], False),        # CMFB switches
+     ('pmos', 'VDDA', [n + 'P' for n in CMFB_SWITCHES], False),
+     ('nmos', 'VSS', [('chop', 'XCGA1N', 'XCGA2N', 'XCGB1N', 'XCGB2N')], True),  # boost
+     ('pmos', 'VDDA', [('chop', 'XCGA1P', 'XCGA2P', 'XCGB1P', 'XCGB2P')], True)],  # chopper
+    [('nmos', 'VSS', [('chop', 'XCFA1', 'XCFA2', 'XCFB1', 'XCFB2')], True),  # folding chopper
+     ('nmos', 'VSS', [('XMC1', 'XMC2'), 'XMDN', 'XMB2C'], True),        # cascodes, VCN diode
+     ('nmos', 'VSS', ['XMAL11', 'XMAL12', 'XMAL22', 'XMAL21'], True)],  # boost mirrors
+    [('nmos', 'VSS', [('XMN1A', 'XMN2A', 0), ('XMN1B', 'XMN2B', 0), 'XMBP'], True)],  # sinks
+    [('nmos', 'VSS', [('XMN1A', 'XMN2A', 1), ('XMN1B', 'XMN2B', 1), 'XMB2'], True)],
+    [('nmos', 'VSS', [('chop', 'XCIA1', 'XCIA2', 'XCIB1', 'XCIB2')], True),  # input chopper
+     ('pmos', 'TAIL', [('XM1', 'XM2')], True),                         # input pair
+     ('pmos', 'AT1', ['XMA11', 'XMA12'], True), ('pmos', 'AT2', ['XMA22', 'XMA21'], True)],
+    [('pmos', 'VDDA', [('XMPC1', 'XMPC2'), 'XMDP', 'XMB0C', 'XMB1C'], True)],  # top cascodes
+    [('pmos', 'VDDA', [('chop', 'XCPA1', 'XCPA2', 'XCPB1', 'XCPB2')], True),  # top chopper
+     ('pmos', 'VDDA', [('XMP1', 'XMP2', 0, 3)], True)],                # top sources
+    [('pmos', 'VDDA', [('XMP1', 'XMP2', 1, 3), ('XMT', 0, 2), 'XMB0', 'XMBN'], True)],  # tail
+    [('pmos', 'VDDA', [('XMP1', 'XMP2', 2, 3), ('XMT', 1, 2), 'XMB1', 'XMAT1', 'XMAT2'], True)],
+]                                                      # and the 10 uA units from IBP
+
+
 def draw_ota1(ly, spice=None):
     """Draw ota1 into layout ly (technology sg13g2) and return its top cell 'ota1'."""
     here = os.path.dirname(os.path.abspath(__file__)) if '__file__' in globals() else 'layout'
     spice = spice or os.path.join(here, '..', 'cells', 'ota1.spice')
+    return draw_ota(ly, spice, 'ota1', OTA1_ROWS)
+
+
+def draw_ota(ly, spice, name, rows, cap_order=None):
+    """Draw the OTA subcircuit `name` of netlist `spice` into layout ly in rows `rows` (see
+    OTA1_ROWS) and return its top cell `name`. cap_order: the capacitors' order up the column
+    (default: the cascode-gate capacitors first, then the netlist's order, VCN's and VCP's last)."""
     if db.Library.library_by_name('SG13_dev') is None:      # the kit's PCells, once
         kp = os.path.join(os.environ['KLAYOUT_PATH'].split(':')[0], 'python')
         sys.path += [kp, os.path.join(kp, 'pycell4klayout-api', 'source', 'python')]
@@ -36,7 +74,7 @@ def draw_ota1(ly, spice=None):
     if not ly.technology_name:
         ly.technology_name = 'sg13g2'
 
-    # ---- the netlist: ports and X lines of .subckt ota1 ----
+    # ---- the netlist: ports and X lines of .subckt <name> ----
     def si(v):  # '16u' -> 16.0 (um); a bare number is in metres
         mult = {'u': 1.0, 'n': 1e-3, 'p': 1e-6, 'm': 1e3}
         return float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e6
@@ -61,7 +99,7 @@ def draw_ota1(ly, spice=None):
             d['ng'] = int(kv.get('ng', '1'))
             dev[t[0]] = d
 
-    top = ly.create_cell('ota1')
+    top = ly.create_cell(name)
     lay = {n: ly.layer(a, b) for n, (a, b) in dict(
         act=(1, 0), gp=(5, 0), cnt=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
         m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
@@ -125,34 +163,6 @@ def draw_ota1(ly, spice=None):
         stubs.append((g, xg, at + 0.305))
         return fr, at + 0.65
 
-    # ---- the rows (bottom to top), each a list of segments (kind, bulk net, items, dummies) ----
-    # A segment has its own tap strip (and n-well); dummies: one at each end, all on the bulk.
-    # An item is a device name; (name, k, K), its k-th part of K (fingers shared out); (A, B), a
-    # pair interleaved in common-centroid order (ABBA...); (A, B, h, k), row h of k rows of such a
-    # pair, A and B swapped in every other row (common centroid over the rows); (A, B, h) is k = 2;
-    # ('chop', A1, A2, B1, B2), a chopper's four switches (state A side 1, side 2, state B side 1,
-    # side 2; see chop_units).
-    sw = ['XSA%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)] + \
-         ['XSB%d%d' % (i, j) for i in (1, 2) for j in (1, 2, 3, 4)]
-    rows = [
-        [('nmos', 'VSS', [n + 'N' for n in sw], False),                   # CMFB switches
-         ('pmos', 'VDDA', [n + 'P' for n in sw], False),
-         ('nmos', 'VSS', [('chop', 'XCGA1N', 'XCGA2N', 'XCGB1N', 'XCGB2N')], True),  # boost
-         ('pmos', 'VDDA', [('chop', 'XCGA1P', 'XCGA2P', 'XCGB1P', 'XCGB2P')], True)],  # chopper
-        [('nmos', 'VSS', [('chop', 'XCFA1', 'XCFA2', 'XCFB1', 'XCFB2')], True),  # folding chopper
-         ('nmos', 'VSS', [('XMC1', 'XMC2'), 'XMDN', 'XMB2C'], True),        # cascodes, VCN diode
-         ('nmos', 'VSS', ['XMAL11', 'XMAL12', 'XMAL22', 'XMAL21'], True)],  # boost mirrors
-        [('nmos', 'VSS', [('XMN1A', 'XMN2A', 0), ('XMN1B', 'XMN2B', 0), 'XMBP'], True)],  # sinks
-        [('nmos', 'VSS', [('XMN1A', 'XMN2A', 1), ('XMN1B', 'XMN2B', 1), 'XMB2'], True)],
-        [('nmos', 'VSS', [('chop', 'XCIA1', 'XCIA2', 'XCIB1', 'XCIB2')], True),  # input chopper
-         ('pmos', 'TAIL', [('XM1', 'XM2')], True),                         # input pair
-         ('pmos', 'AT1', ['XMA11', 'XMA12'], True), ('pmos', 'AT2', ['XMA22', 'XMA21'], True)],
-        [('pmos', 'VDDA', [('XMPC1', 'XMPC2'), 'XMDP', 'XMB0C', 'XMB1C'], True)],  # top cascodes
-        [('pmos', 'VDDA', [('chop', 'XCPA1', 'XCPA2', 'XCPB1', 'XCPB2')], True),  # top chopper
-         ('pmos', 'VDDA', [('XMP1', 'XMP2', 0, 3)], True)],                # top sources
-        [('pmos', 'VDDA', [('XMP1', 'XMP2', 1, 3), ('XMT', 0, 2), 'XMB0', 'XMBN'], True)],  # tail
-        [('pmos', 'VDDA', [('XMP1', 'XMP2', 2, 3), ('XMT', 1, 2), 'XMB1', 'XMAT1', 'XMAT2'], True)],
-    ]                                                      # and the 10 uA units from IBP
     # the two sides' nets (nested tracks in a channel, neighbouring trunks), the first innermost
     sides = (('GA', 'GB'), ('INP', 'INN'), ('F1', 'F2'), ('S1', 'S2'), ('G1', 'G2'), ('B1', 'B2'),
              ('Q1', 'Q2'), ('P1', 'P2'), ('OUTN', 'OUTP'), ('AT1', 'AT2'), ('AD1', 'AD2'))
@@ -264,7 +274,11 @@ def draw_ota1(ly, spice=None):
 
     # ---- trunks: nets in more than one channel, nets of the capacitors, and every port ----
     caps = [n for n in dev if dev[n]['model'] == 'cap_cmim']
-    caps.sort(key=lambda n: {'G1': 0, 'G2': 0, 'VCN': 2, 'VCP': 3}.get(dev[n]['nodes'][0], 1))
+    if cap_order:
+        assert sorted(cap_order) == sorted(caps), ('capacitor order', cap_order, caps)
+        caps = list(cap_order)
+    else:
+        caps.sort(key=lambda n: {'G1': 0, 'G2': 0, 'VCN': 2, 'VCP': 3}.get(dev[n]['nodes'][0], 1))
     count = {}
     for _, nets, _ in channels:
         for n in nets:
@@ -285,7 +299,7 @@ def draw_ota1(ly, spice=None):
     # side's long Metal4 trunk is the same quiet kind of net on both sides; 1.3 um between trunks,
     # and FAR between a side's trunk and any moving net's but its partner's
     quiet = ('VDDA', 'VSS', 'IBP', 'VBN', 'VCN', 'VCP', 'NB2', 'PB0', 'PB1', 'VOCM', 'TAIL',
-             'CMCTL', 'CMFB')
+             'CMCTL', 'CMFB', 'VCASN', 'VCASP')
     partner = dict(sides + tuple((b, a) for a, b in sides))
     FAR = 6.0
     # the clocks' trunks left of the rows, the CMFB capacitors' switched nodes last (beside them)
@@ -392,14 +406,16 @@ def draw_ota1(ly, spice=None):
     return top
 
 
-if __name__ == '__main__':
+def write(name, draw, height=940):
+    """Draw cell `name` with draw(ly, spice) from cells/<name>.spice; write build/gds/<name>.gds
+    and a small picture doc/<name>_layout.png, `height` pixels high."""
     root = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..')
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = 'sg13g2'
-    cell = draw_ota1(ly, os.path.join(root, 'cells', 'ota1.spice'))
+    cell = draw(ly, os.path.join(root, 'cells', name + '.spice'))
     os.makedirs(os.path.join(root, 'build', 'gds'), exist_ok=True)
-    gds = os.path.join(root, 'build', 'gds', 'ota1.gds')
+    gds = os.path.join(root, 'build', 'gds', name + '.gds')
     cell.write(gds)
     print('wrote', os.path.normpath(gds), 'bbox um', cell.dbbox())
     try:                                                   # a small picture for the docs
@@ -411,9 +427,13 @@ if __name__ == '__main__':
             lv.load_layer_props(lyp)
         lv.max_hier()
         lv.zoom_fit()
-        png = os.path.join(root, 'doc', 'ota1_layout.png')
+        png = os.path.join(root, 'doc', name + '_layout.png')
         bb = cell.dbbox()
-        lv.save_image(png, int(900 * bb.width() / bb.height()) + 40, 940)
+        lv.save_image(png, int((height - 40) * bb.width() / bb.height()) + 40, height)
         print('wrote', os.path.normpath(png))
     except Exception as e:                                 # the GDS is what matters
         print('no picture:', e)
+
+
+if __name__ == '__main__':
+    write('ota1', draw_ota1)

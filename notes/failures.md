@@ -568,3 +568,24 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   slow/-40 C, seed 1, stopped at 571 ns (trouble reported at vdda). Fix: 0.2 ns (that seed reads
   -425.4 uV against -426.1 uV at 0.1 ns and -488 uV at 0.25 ns); all 16 seeds ran at slow/-40 C
   and fast/-40 C.
+
+## The whole core drawn (issue 12), 2026-12-24
+
+- **bias's reference resistor: LVS read 4 resistors against 1, with three unmatched nets.** Cause:
+  layout/rows.py took the two outermost Metal1 pads of the rsil PCell's ten serial segments as its
+  ends, but the PCell's joints also lie on Metal1 pads, so an end landed on a joint. Fix: the ends
+  are the pads that no joint strap covers (checked: exactly two). Then DRC and LVS passed.
+- **clkgen's kit inverters: LVS found their inputs open.** Cause: the via search grew the pin
+  shape instead of shrinking it (`sized(+105, +145)`), so the vias sat beside the pins. Fix: shrunk
+  by the via's enclosure. Then DRC failed V1.c1 (Metal1 endcap enclosure) at 11 pin vias near pin
+  corners; fix: a via with 0.05 um of Metal1 on every side is preferred wherever one fits at the
+  needed distance from the row's other climbs.
+- **clkgen's slow stages coupled to the clocks.** Run: timing on the first extracted clkgen (tt):
+  non-overlap 6.31 ns (5.39 to 6.32 ns after the fix; 3.32 ns on the schematic without wire loads),
+  DCLK 4.2 ns after the phase fall (2.2 ns). The extraction gave the ramp node sk 12.6 fF to CLK and
+  sd 8 fF to PH1, 5 fF to DCLK, 4 fF to PH1E (their tracks and Metal4 trunks beside the clock lines),
+  on a 37.5 fF MIM. Fix: layout/rows.py keeps a block's slow ramps (sk, sd) next to the rows under
+  the supplies' tracks, 1.4 um from any other track, and their trunks first, beside the supplies':
+  sk and sd now see < 1 fF of any clock and 4.3 fF of each other; the remaining ~20 fF each (to VSS
+  and VDDD, the wiring to the MIM column) keeps the gap ~2 ns longer than on the schematic, inside
+  the 3 to 10 ns of architecture section 3 (row nonoverlap of signoff/clkgen.toml).
