@@ -7,8 +7,26 @@
 * ---- beta-multiplier core --------------------------------------------------------------
 XMN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ unit diode: 10 uA, L=2u for ro and matching with the sinks
 XMN2 VBP VBN NR VSS sg13_lv_nmos w=16u l=2u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u $ K=4 units: dVgs ~ n*UT*ln4 in weak inversion
-XR1 NR NR2 VSS rsil w=0.5u l=350u $ with XR2 ~9.8 kohm in series: Iref ~10 uA from dVgs ~50 mV
-XR2 NR2 VSS VSS rsil w=0.5u l=350u $ second half of the reference resistor (two segments to fold it)
+XR1a NR NR1_1 VSS rsil w=0.5u l=33.8u $ with XR2 ~9.46 kohm in series (tt): Iref ~10 uA from dVgs ~50 mV; ten segments of 33.8 um a half, as drawn (each segment's heads add ~18 ohm: 4.73 kohm a half, as one 350 um resistor)
+XR1b NR1_1 NR1_2 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1c NR1_2 NR1_3 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1d NR1_3 NR1_4 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1e NR1_4 NR1_5 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1f NR1_5 NR1_6 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1g NR1_6 NR1_7 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1h NR1_7 NR1_8 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1i NR1_8 NR1_9 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR1j NR1_9 NR2 VSS rsil w=0.5u l=33.8u $ segment of XR1
+XR2a NR2 NR2_1 VSS rsil w=0.5u l=33.8u $ second half of the reference resistor, ten segments as XR1
+XR2b NR2_1 NR2_2 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2c NR2_2 NR2_3 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2d NR2_3 NR2_4 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2e NR2_4 NR2_5 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2f NR2_5 NR2_6 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2g NR2_6 NR2_7 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2h NR2_7 NR2_8 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2i NR2_8 NR2_9 VSS rsil w=0.5u l=33.8u $ segment of XR2
+XR2j NR2_9 VSS VSS rsil w=0.5u l=33.8u $ segment of XR2
 XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ PMOS mirror diode, 10 uA at moderate inversion, L=2u for ro
 XMP2 VBN VBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ 1:1 with MP1: closes the beta-multiplier loop
 * ---- start-up ---------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 * rise (after the decision) and is cleared by RST_N (active low). The StrongARM resets (all
 * internal nodes precharged to VDDA) while STROBE is low and draws no static current once it has
 * regenerated, so VDDA current is only the charge of a few small nodes per decision.
+* Drawn (layout/comparator.py): the wire loads come from the extraction (build/pex/comparator.spice),
+* so no estimated wire loads are listed here; the schematic alone carries none.
 * NMOS input pair: inputs sit at VOCM ~0.6 V, and with the tail switch pulling the common
 * source near VSS the pair sees the full 0.6 V. l=0.5u is where the kit's lv NMOS gives the most
 * current per width at Vgs = 0.6 V (reverse short-channel effect; measured at slow/-40 C:
@@ -34,14 +36,4 @@ XDUM qlbd qlb VDDA VSS sg13g2_inv_1  $ dummy load on qlb matching the flip-flop'
 * ---- flip-flop (VDDD) ----
 XFF Q qn DCLK ql RST_N VDDD VSS sg13g2_dfrbp_1  $ kit flip-flop, cleared by RST_N; Q = DOUT
 
-* ---- estimated wire loads ----
-XCW1 xp VSS cparasitic c=1f  $ compact StrongARM core
-XCW2 xn VSS cparasitic c=1f  $ matched
-XCW3 outm VSS cparasitic c=2f  $ runs to the SR latch
-XCW4 outp VSS cparasitic c=2f  $ matched
-XCW8 sm VSS cparasitic c=1f  $ local
-XCW9 rm VSS cparasitic c=1f  $ local
-XCW5 ql VSS cparasitic c=3f  $ runs to the flip-flop
-XCW6 qlb VSS cparasitic c=3f  $ matched
-XCW7 tail VSS cparasitic c=1f  $ short
 .ends comparator

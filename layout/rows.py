@@ -162,13 +162,18 @@ class Block:
         stubs.append((g, xg, at + 0.305))
         return fr, at + 0.65
 
-    def res(self, name, segs, fl, y0, stubs, nets=None):
-        """An rsil PCell of segs series segments (the device's l shared out equally), ends
-        contacted on Metal1 (the PCell's own pads) and climbing from their pads."""
-        d = self.dev.get(name)
+    def res(self, name, segs, fl, y0, stubs, nets=None, seg_l=None):
+        """An rsil PCell of segs series segments (the device's l shared out equally, or seg_l
+        each), ends contacted on Metal1 (the PCell's own pads) and climbing from their pads."""
+        group = name if isinstance(name, list) else None   # segments in series, as one PCell
+        if group:
+            d = dict(self.dev[group[0]], nodes=[self.dev[group[0]]['nodes'][0], self.dev[group[-1]]['nodes'][1]])
+            seg_l = seg_l or d['l']
+        else:
+            d = self.dev.get(name)
         if d is None:                                    # a dummy: one segment of the first's size
             d, nets = nets, None
-        c = self.ly.create_cell('rsil', 'SG13_dev', {'w': um(d['w']), 'l': um(d['l'] / segs),
+        c = self.ly.create_cell('rsil', 'SG13_dev', {'w': um(d['w']), 'l': um(seg_l or d['l'] / segs),
                                 'NumberOfSegments': str(segs), 'SegmentConnection': 'Serial'})
         b = c.dbbox()
         self.top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(fl + 0.3 - b.left, y0 - b.bottom)))
@@ -185,8 +190,8 @@ class Block:
             if y < y0 + 1:                               # the bottom pad: Metal2 up past the body
                 self.box('m2', x - 0.1, y - 0.145, x + 0.1, y + 0.145)
             stubs.append((net, x, y - 0.145))
-        if name in self.dev:
-            self.drawn[name] = self.drawn.get(name, 0) + self.dev[name]['ng']
+        for n in group or ([name] if name in self.dev else []):
+            self.drawn[n] = self.drawn.get(n, 0) + self.dev[n]['ng']
         return fl + 0.6 + b.width(), y0 + b.height()
 
     def stdcell(self, name, fl, y0, stubs, used_x):
@@ -236,7 +241,9 @@ class Block:
     # ---- rows ----
     def row(self, segs):
         """segs: [(kind, bulk, items, dummies)]; kind nmos, pmos, rsil or std; an item is a device
-        name, or (name, fingers) for a unit of part of it (or (name, fingers, True): flipped)."""
+        name, or (name, fingers) for a unit of part of it (or (name, fingers, True): flipped); for
+        rsil (name, segments) or (name, segments, segment length in um), where name may be a list of
+        devices in series, drawn as one PCell of that many segments."""
         y0 = self.y + 2.0
         stubs, rtop, x = [], y0, 0.0
         for kind, bulk, items, dummies in segs:
@@ -259,13 +266,15 @@ class Block:
                 continue
             seq = [it if isinstance(it, tuple) else (it, self.dev[it]['ng']) for it in items]
             if kind == 'rsil':
-                first = dict(self.dev[seq[0][0]])
-                first['l'] /= seq[0][1]                  # a dummy: one segment of the first's
+                f = seq[0][0][0] if isinstance(seq[0][0], list) else seq[0][0]
+                first = dict(self.dev[f])                  # a dummy: one segment of the first's
+                first['l'] = seq[0][2] if len(seq[0]) > 2 else first['l'] / seq[0][1]
                 if dummies:
                     seq = [('DUMMY', 1)] + seq + [('DUMMY', 1)]
-                for name, segs_ in seq:
+                for name, segs_, *seg_l in seq:
                     x, t = self.res(name, segs_, x, y0, stubs,
-                                    dict(first, ng=1, nodes=[bulk, bulk]) if name == 'DUMMY' else None)
+                                    dict(first, ng=1, nodes=[bulk, bulk]) if name == 'DUMMY' else None,
+                                    *seg_l)
                     rtop = max(rtop, t)
                     x += 0.6
             else:

@@ -589,3 +589,69 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   sk and sd now see < 1 fF of any clock and 4.3 fF of each other; the remaining ~20 fF each (to VSS
   and VDDD, the wiring to the MIM column) keeps the gap ~2 ns longer than on the schematic, inside
   the 3 to 10 ns of architecture section 3 (row nonoverlap of signoff/clkgen.toml).
+- **bias's Iref 5% low on the extracted netlist.** Run: startup on the extracted bias at tt:
+  IBP1 9.31 uA against 9.8 uA on the schematic; the whole modulator's supply current read 0.506
+  against 0.530 mA. Cause: the reference resistor drawn as ten 35 um serial segments a half; each
+  segment's two heads add ~18 ohm (ngspice at tt: ten of 35 um 4.89 kohm, one of 350 um 4.73
+  kohm). Fix: segments of 33.8 um, and the schematic writes each half as the ten segments drawn
+  (LVS compares the merged length): IBP1 9.77 uA at tt, 7.53 uA at slow.
+
+### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
+
+- **First draw: PMOS reset gates open (LVS).** The STROBE track of channel 2 (the PMOS gates)
+  had no link to channel 1's (the tail switch, labelled port). Fix: Metal4 links on STROBE.
+- **First DRC: off-grid vias and small pads.** The kit cells' pin centres (e.g. 0.4675 um) put
+  Via1/Via2 off the 5 nm grid; the Metal2/Metal3 pads of the outm/outp stacks were under
+  0.144 um2; a nor2 B-pin jog had a Via1 corner without an endcap; the Metal4 landing left a Via2
+  with no Metal2. Fix: every shape snapped to 5 nm, 0.26 x 0.56 um pads, the jog extended
+  0.2 um past its via, the landing drawn with Via3 only. DRC clean since.
+- **t_dec missed on the extracted netlist: every decision the same way (attempt 1).** Schematic:
+  0.54 / 0.93 / 0.41 ns at tt / slow / fast, q_ok = 1. Extracted: Q stuck at 0 at all corners
+  (t_dec printed as 1000 ns, 'a decision edge is missing'): the layout's systematic offset exceeds
+  the 1 mV test input. Cause: the STROBE track (and its label extension on one side only) sat two
+  pitches from xp and five from xn; STROBE-xp 1.32 fF against STROBE-xn 0.36 fF, STROBE-outm
+  0.61 against outp 0.33 fF. Fix tried: STROBE tracks extended and linked on both sides alike,
+  and a STROBE track on both edges of channels 1 and 2.
+- **Attempt 2: Q stuck at 1 (the offset changed sign).** outm/outp then balanced to 0.17 fF each
+  on STROBE, but xp 7.9 fF against xn 8.6 fF, outm 10.9 against outp 11.3 fF of wiring.
+- **Attempt 3: xp/xn split tracks in channel 2 (one height, mirror images at the axis).** xp/xn
+  balanced (8.64 / 8.69 fF) but outm 10.5 against outp 11.8 fF (outp 0.4 fF more to VDDA, outm
+  0.4 fF more to VSS, and outm-xn 0.43 vs outp-xp 1.07 fF); xp still 0.8 fF to STROBE against
+  xn 0.28 and 1.1 against 2.4 fF to VSS. Q stuck at 0 again at every corner. Open cause: the
+  one-track-a-net channels are not mirror images: a net's Metal2 climbs cross different tracks on
+  the two sides (xp's climbs cross tail and STROBE where xn's cross VSS), so each side gets its own
+  couplings. Needed fix (not done, out of time): draw the half of the StrongARM and its wiring once
+  and mirror it (each channel's tracks split at the axis, every side net on a half track of the
+  same height as its partner's), with only the cross-couple (outm/outp to the opposite gates)
+  and the input pair's common-centroid drains crossing the axis in one symmetric crossing.
+- **Measured size of the fault (comparator_offset, nominal, tt, no mismatch):** schematic
+  cmp_vos_v = +19 uV; extracted (attempt 3) cmp_vos_v = -17.7 mV. A systematic offset from the
+  drawn wiring alone, some 18 times the 1 mV of the t_dec bench: the layout, not the circuit,
+  must change (the mirrored redraw above). Fixed by attempts 4 to 7 below.
+- **Attempt 4: half-tracks, one crossing track (-5.8 mV).** Side nets on half-tracks ('xp|xn':
+  xp on the left, xn at the same height on the right), the nets that reach both halves (the ABBA
+  pair's drains, the cross-couple) swapping half-tracks in a Z at the axis over one middle
+  track. Offset -17.7 mV -> -5.8 mV. Left: tail-xp 2.58 against tail-xn 2.12 fF: the ABBA row
+  had XM1's (outer) drains between two tail sources, XM2's (inner) drains beside one; and the Z
+  gives one net more of the outer tracks next to the crossing.
+- **Attempt 5: XM2 flipped, a crossing on two middle tracks (-205 uV).** XM2 drawn flipped, so
+  each pair drain has its own source on one side and the other net's drain on the other; the
+  crossing redrawn as mirror images (N1 a -> c1 at x = -0.4, along c1, c1 -> b at +0.9; N2 the
+  same mirrored, along c2), which gives both nets the same outer-track cover, 3 pitches of
+  Metal2 and the same Metal3; row A and row C gaps widened (1.1, 1.3 um) to keep the axis free
+  of climbs. Left: xp 1.6 um more Metal3 in channel 1 (ABBA: xp's right half-track reaches the
+  outer XM1, xn's left one only the inner XM2), xp-VSS 1.52 against xn-VSS 1.43 fF.
+- **Attempt 6: each half-track drawn as its partner's mirror image (-174 uV).** A half-track now
+  spans its own and its partner's mirrored extent; tail/VSS swapped in channel 1 and VDDA/STROBE
+  in channel 2, so the crossing faces a supply, not tail or STROBE. Also found: the lower VSS
+  shield of channel 0 (under INP) was never drawn (a track without a climb got no shape):
+  INP-VSS 3.5 against INN-VSS 8.7 fF. Fix: every supply track drawn (now 9.25 / 8.76 fF). Left:
+  the two middle tracks face different shields (xp-VSS +0.05 fF, outp-VDDA +0.04 fF).
+- **Attempt 7: shields on both sides of each crossing (+15 uV; schematic +19 uV).** A VSS track
+  above channel 1's crossing as below it, a VDDA track below channel 2's as above it. Extracted,
+  comparator_offset nominal at tt: cmp_vos_v = +15 uV. Coupling table (build/pex): xp 8.333 /
+  xn 8.313 fF total (0.24 %), outm 11.314 / outp 11.353 fF (0.34 %); STROBE-outm/outp 0.173 /
+  0.173 fF, STROBE-xp/xn 0.258 / 0.257 fF, tail-xp/xn 0.780 / 0.780 fF. `signoff run
+  signoff/comparator.toml -j 2`: SIGNOFF PASS; t_dec 0.777 / 1.389 / 0.574 ns at tt / slow /
+  fast, q_ok = 1 at each. Mismatch (report only, 8 samples, seed 1, tt): cmp_vos_v sigma 6.05 mV,
+  -9.6 to +8.1 mV: the random offset of the devices, not the drawing (design review M3).
