@@ -13,14 +13,12 @@
 * Switch sizes set by R_on at slow (ss, 1.14 V, -40 C) with body effect, benches/switches.sp:
 *  X1/VOCM TG N 6u/0.35 + P 12u/0.13: <= ~1.7 kohm over 0.35..0.85 V (worst near 0.6 V, where
 *  both halves are weak); NMOS 2u/0.13 at 0.3 V ~1 kohm; DAC switches 1-2 um (0.25 pF, 0.15 pF), <= ~4 kohm.
-* Plate parasitics (design review L1): the kit's cap_cmim model carries none. Each unit's bottom
-* plate (MINUS, the Metal5 plate, which alone sees the substrate) gets its own cparasitic to VSS
-* (the XB... lines), so a unit turned the wrong way shows: C = 7.136 aF/um2 * (w+1.2)^2 +
-* 27.527 aF/um * 4(w+1.2), from the kit's Magic extraction rules (metal5 to substrate, the
-* `defaultoverlap`/`defaultsideoverlap` figures of its extract tech file) over the PCell's Metal5
-* plate, which encloses the MIM by 0.6 um (Mim_c): 9.73 fF for a 28.8 um unit, 2.97 fF for 12.9 um,
-* 1.89 fF for 9.1 um, 2.12 fF for 9.98 um. Units whose bottom plate is VSS (decoupling) need none.
-* Floating branches are anti-parallel unit pairs, so their two plates carry equal parasitics.
+* Plate and wire parasitics (design review L1): the kit's cap_cmim model carries none; they come
+* from the layout (layout/sc2.py, build/pex/sc2.spice): each unit's bottom plate (MINUS, the
+* Metal5 plate, which alone sees the substrate) and every wire, extracted. No estimated wire
+* loads or plate stand-ins here.
+* Floating branches are anti-parallel unit pairs drawn as 180-degree images of each other, so
+* their two plates carry equal parasitics.
 .subckt sc2 VDDA VSS X1P X1N REFP REFN VCM VOCM VGP VGN OUTP OUTN PH1 PH1_B PH1E PH1E_B PH2 PH2_B PH2E PH2E_B DP1 DP1_B DN1 DN1_B DP2 DP2_B DN2 DN2_B WP WP_B WN WN_B
 
 * ---- input branch from X1, P side
@@ -32,15 +30,9 @@ XPOAP lap PH2_B VOCM VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=1
 XMVCMAP rap PH1E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor; early phase opens first
 XMVGAP rap PH2 VGP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor (summing node)
 XC2AP1 rap lap cap_cmim w=12.9u l=12.9u ; C2 = 4 x 0.25 pF = 1 pF = a2 * Cf2
-XBC2AP1 lap VSS cparasitic c=2.97f ; bottom plate of XC2AP1 to substrate (header)
 XC2AP2 rap lap cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AP2 lap VSS cparasitic c=2.97f ; bottom plate of XC2AP2 to substrate (header)
 XC2AP3 rap lap cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AP3 lap VSS cparasitic c=2.97f ; bottom plate of XC2AP3 to substrate (header)
 XC2AP4 rap lap cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AP4 lap VSS cparasitic c=2.97f ; bottom plate of XC2AP4 to substrate (header)
-XCWLAP lap VSS cparasitic c=5f ; wire load of the bottom-plate node (the plates are the XB loads)
-XCWRAP rap VSS cparasitic c=10f ; wire load of the top-plate node
 * capacitor B: samples in phase 2, transfers in phase 1
 XNXBP lbp PH2 X1P VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u ; X1 TG N half 6u/0.35: carries 0.35..0.6 V; TG <= ~1.7 kohm at slow/-40 C, (TG + VCM switch) * 1 pF ~2.6 ns
 XPXBP lbp PH2_B X1P VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u ; X1 TG P half 12u/0.13: carries 0.6..0.85 V where the NMOS is off at slow/-40 C
@@ -49,15 +41,9 @@ XPOBP lbp PH1_B VOCM VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=1
 XMVCMBP rbp PH2E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor; early phase opens first
 XMVGBP rbp PH1 VGP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor (summing node)
 XC2BP1 rbp lbp cap_cmim w=12.9u l=12.9u ; C2 = 4 x 0.25 pF = 1 pF = a2 * Cf2
-XBC2BP1 lbp VSS cparasitic c=2.97f ; bottom plate of XC2BP1 to substrate (header)
 XC2BP2 rbp lbp cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BP2 lbp VSS cparasitic c=2.97f ; bottom plate of XC2BP2 to substrate (header)
 XC2BP3 rbp lbp cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BP3 lbp VSS cparasitic c=2.97f ; bottom plate of XC2BP3 to substrate (header)
 XC2BP4 rbp lbp cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BP4 lbp VSS cparasitic c=2.97f ; bottom plate of XC2BP4 to substrate (header)
-XCWLBP lbp VSS cparasitic c=5f ; wire load of the bottom-plate node (the plates are the XB loads)
-XCWRBP rbp VSS cparasitic c=10f ; wire load of the top-plate node
 
 * ---- input branch from X1, N side
 * capacitor A: samples in phase 1, transfers in phase 2
@@ -68,15 +54,9 @@ XPOAN lan PH2_B VOCM VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=1
 XMVCMAN ran PH1E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor; early phase opens first
 XMVGAN ran PH2 VGN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor (summing node)
 XC2AN1 ran lan cap_cmim w=12.9u l=12.9u ; C2 = 4 x 0.25 pF = 1 pF = a2 * Cf2
-XBC2AN1 lan VSS cparasitic c=2.97f ; bottom plate of XC2AN1 to substrate (header)
 XC2AN2 ran lan cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AN2 lan VSS cparasitic c=2.97f ; bottom plate of XC2AN2 to substrate (header)
 XC2AN3 ran lan cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AN3 lan VSS cparasitic c=2.97f ; bottom plate of XC2AN3 to substrate (header)
 XC2AN4 ran lan cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2AN4 lan VSS cparasitic c=2.97f ; bottom plate of XC2AN4 to substrate (header)
-XCWLAN lan VSS cparasitic c=5f ; wire load of the bottom-plate node (the plates are the XB loads)
-XCWRAN ran VSS cparasitic c=10f ; wire load of the top-plate node
 * capacitor B: samples in phase 2, transfers in phase 1
 XNXBN lbn PH2 X1N VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u ; X1 TG N half 6u/0.35: carries 0.35..0.6 V; TG <= ~1.7 kohm at slow/-40 C, (TG + VCM switch) * 1 pF ~2.6 ns
 XPXBN lbn PH2_B X1N VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=19.74u pd=13.16u ; X1 TG P half 12u/0.13: carries 0.6..0.85 V where the NMOS is off at slow/-40 C
@@ -85,15 +65,9 @@ XPOBN lbn PH1_B VOCM VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=2.61p ad=1.74p ps=1
 XMVCMBN rbn PH2E VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor; early phase opens first
 XMVGBN rbn PH1 VGN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u/0.13: ~0.95 kohm at 0.3 V slow/-40 C on a 1 pF capacitor (summing node)
 XC2BN1 rbn lbn cap_cmim w=12.9u l=12.9u ; C2 = 4 x 0.25 pF = 1 pF = a2 * Cf2
-XBC2BN1 lbn VSS cparasitic c=2.97f ; bottom plate of XC2BN1 to substrate (header)
 XC2BN2 rbn lbn cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BN2 lbn VSS cparasitic c=2.97f ; bottom plate of XC2BN2 to substrate (header)
 XC2BN3 rbn lbn cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BN3 lbn VSS cparasitic c=2.97f ; bottom plate of XC2BN3 to substrate (header)
 XC2BN4 rbn lbn cap_cmim w=12.9u l=12.9u ; unit, as above
-XBC2BN4 lbn VSS cparasitic c=2.97f ; bottom plate of XC2BN4 to substrate (header)
-XCWLBN lbn VSS cparasitic c=5f ; wire load of the bottom-plate node (the plates are the XB loads)
-XCWRBN rbn VSS cparasitic c=10f ; wire load of the top-plate node
 
 * ---- bilinear branch wb, P side
 XNDRPAP wap DP1 REFP VSS sg13_lv_nmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFP TG N half 2u/0.35: ~4.0 kohm at 0.55 V slow/-40 C; with the VG switch * 0.25 pF ~1.6 ns
@@ -105,11 +79,7 @@ XPDRPBP wbp DP2_B REFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=
 XMDRNBP wbp DN2 REFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFN at 0.05 V: 1u/0.13 ~0.8 kohm at slow/-40 C on 0.25 pF
 XMDVGBP wbp PH1 VGP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; 1u/0.13: ~2.3 kohm at 0.3 V slow/-40 C on 0.25 pF
 XCWBP1 wap wbp cap_cmim w=9.1u l=9.1u ; Cwb = 2 x 0.125 pF = 0.25 pF = wb * Cf2: 9.1 um half-units
-XBCWBP1 wbp VSS cparasitic c=1.89f ; bottom plate of XCWBP1 to substrate (header)
 XCWBP2 wbp wap cap_cmim w=9.1u l=9.1u ; anti-parallel to XCWBP1: each plate gets one top and one bottom plate (L1)
-XBCWBP2 wap VSS cparasitic c=1.89f ; bottom plate of XCWBP2 to substrate (header)
-XCWWAP wap VSS cparasitic c=5f ; short wire, small plate
-XCWWBP wbp VSS cparasitic c=5f ; short wire, small plate
 
 * ---- bilinear branch wb, N side
 XNDRPAN wan DN1 REFP VSS sg13_lv_nmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFP TG N half 2u/0.35: ~4.0 kohm at 0.55 V slow/-40 C; with the VG switch * 0.25 pF ~1.6 ns
@@ -121,62 +91,36 @@ XPDRPBN wbn DN2_B REFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=
 XMDRNBN wbn DP2 REFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFN at 0.05 V: 1u/0.13 ~0.8 kohm at slow/-40 C on 0.25 pF
 XMDVGBN wbn PH1 VGN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; 1u/0.13: ~2.3 kohm at 0.3 V slow/-40 C on 0.25 pF
 XCWBN1 wan wbn cap_cmim w=9.1u l=9.1u ; Cwb = 2 x 0.125 pF = 0.25 pF = wb * Cf2: 9.1 um half-units
-XBCWBN1 wbn VSS cparasitic c=1.89f ; bottom plate of XCWBN1 to substrate (header)
 XCWBN2 wbn wan cap_cmim w=9.1u l=9.1u ; anti-parallel to XCWBN1: each plate gets one top and one bottom plate (L1)
-XBCWBN2 wan VSS cparasitic c=1.89f ; bottom plate of XCWBN2 to substrate (header)
-XCWWAN wan VSS cparasitic c=5f ; short wire, small plate
-XCWWBN wbn VSS cparasitic c=5f ; short wire, small plate
 
 * ---- never-switched branch wd, P side (plate b always on VGP)
 XNRPDP wdp WP REFP VSS sg13_lv_nmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFP TG N half 2u/0.35: ~4.0 kohm at 0.55 V slow/-40 C on 0.15 pF (~0.6 ns)
 XPRPDP wdp WP_B REFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFP TG P half 1u/0.13: minimum, helps at tt/fast
 XMRNDP wdp WN REFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFN at 0.05 V: 1u/0.13 ~0.8 kohm on 0.15 pF
 XCWDP VGP wdp cap_cmim w=9.98u l=9.98u ; Cwd = 0.15 pF = wd * Cf2 (area + perimeter 0.6 of the unit)
-XBCWDP wdp VSS cparasitic c=2.12f ; bottom plate of XCWDP to substrate (header)
-XCWWDP wdp VSS cparasitic c=5f ; short wire, small plate
 
 * ---- never-switched branch wd, N side (plate b always on VGN)
 XNRPDN wdn WN REFP VSS sg13_lv_nmos w=2u l=0.35u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; REFP TG N half 2u/0.35: ~4.0 kohm at 0.55 V slow/-40 C on 0.15 pF (~0.6 ns)
 XPRPDN wdn WN_B REFP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFP TG P half 1u/0.13: minimum, helps at tt/fast
 XMRNDN wdn WP REFN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; REFN at 0.05 V: 1u/0.13 ~0.8 kohm on 0.15 pF
 XCWDN VGN wdn cap_cmim w=9.98u l=9.98u ; Cwd = 0.15 pF = wd * Cf2 (area + perimeter 0.6 of the unit)
-XBCWDN wdn VSS cparasitic c=2.12f ; bottom plate of XCWDN to substrate (header)
-XCWWDN wdn VSS cparasitic c=5f ; short wire, small plate
 
 * ---- feedback capacitors (top plate on the summing node, bottom plate driven by the OTA)
 XCFP1 VGP OUTP cap_cmim w=12.9u l=12.9u ; Cf2 = 8 x 0.25 pF = 2 pF
-XBCFP1 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP1 to substrate (header)
 XCFP2 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP2 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP2 to substrate (header)
 XCFP3 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP3 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP3 to substrate (header)
 XCFP4 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP4 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP4 to substrate (header)
 XCFP5 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP5 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP5 to substrate (header)
 XCFP6 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP6 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP6 to substrate (header)
 XCFP7 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP7 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP7 to substrate (header)
 XCFP8 VGP OUTP cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFP8 OUTP VSS cparasitic c=2.97f ; bottom plate of XCFP8 to substrate (header)
 XCFN1 VGN OUTN cap_cmim w=12.9u l=12.9u ; Cf2 = 8 x 0.25 pF = 2 pF
-XBCFN1 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN1 to substrate (header)
 XCFN2 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN2 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN2 to substrate (header)
 XCFN3 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN3 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN3 to substrate (header)
 XCFN4 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN4 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN4 to substrate (header)
 XCFN5 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN5 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN5 to substrate (header)
 XCFN6 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN6 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN6 to substrate (header)
 XCFN7 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN7 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN7 to substrate (header)
 XCFN8 VGN OUTN cap_cmim w=12.9u l=12.9u ; unit, as above
-XBCFN8 OUTN VSS cparasitic c=2.97f ; bottom plate of XCFN8 to substrate (header)
-XCWVGP VGP VSS cparasitic c=15f ; summing-node wiring across the array
-XCWVGN VGN VSS cparasitic c=15f ; summing-node wiring across the array
 
 .ends sc2

@@ -8,10 +8,11 @@ from -40 to 125 C. It carries the published double-sampling modulator with bilin
 4.1) to this process, with every DAC branch fully floating so that path mismatch folds no
 quantization noise. All circuits are hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rsil.
 
-The whole modulator runs on transistors and converts at tt, slow and fast; the first integrator's
-switched capacitors (sc1) and OTA (ota1) are drawn by one KLayout script from the kit's PCells,
-DRC-clean and LVS-matched, and every whole-modulator row runs them from their extracted netlists
-(Magic's extraction with each device's fingers joined, tools/pex_merge.py). OTA1 is chopped at the
+The whole modulator runs on transistors and converts at tt, slow and fast. All eight leaf blocks
+are drawn by short KLayout scripts from the kit's PCells (and its standard cells where a schematic
+uses them), DRC-clean and LVS-matched, and every row runs them from their extracted netlists
+(Magic's extraction with each device's fingers joined, tools/pex_merge.py); each block is also
+judged alone in its own configuration (`signoff/<block>.toml`). OTA1 is chopped at the
 phase rate, so its flicker noise leaves the band (the `noise_band` bench counts what stays); the
 floating DAC plates carry ~48 fF each on the extracted sc1, a ~0.5% DC gain error (15 fF was the
 target: listed in `signoff/pending` with its three attempts). A real-number SystemVerilog model
@@ -169,13 +170,14 @@ model_mean_fs and model_err_fs and judges convert_tt, dc_quarter and model_agree
 (~10 min); `make review` reruns the design-review benches into
 `doc/results/review_runs.md`; `make crossings` runs each block's shortest bench at the crossed
 corners of `corners/crossings.toml` into `doc/crossings.md` (outside CI); `make layout` draws the
-first integrator (`layout/int1.py`: build/gds/ota1.gds, build/gds/sc1.gds and the PNGs in doc/)
-and extracts it (`signoff extract layout/extract.toml`, then tools/pex_merge.py: build/pex/);
+eight blocks (`layout/int1.py`: ota1 and sc1; `layout/<block>.py`: the others; build/gds/ and the
+PNGs in doc/) and extracts them (`signoff extract layout/extract.toml`, then tools/pex_merge.py:
+build/pex/), `make layout-<block>` one of them;
 `make signoff` runs the whole sign-off, each configuration in turn (CI runs them side by side; over an hour on 8 cores); `make readme-table
 RUN="..."` puts the table of the last sign-off run into this README, under RUN, the run named in full. `.ci/run` installs what it uses,
 runs `make test`, draws the layout (`make layout`), then runs `signoff run` on each configuration
-in `signoff/` (`sdm.toml`, and `ota1.toml` and `sc1.toml` for the drawn blocks alone), side by
-side, the last two at a lower priority.
+in `signoff/` (`sdm.toml`, and one for each drawn block alone: `ota1`, `sc1`, `ota2`, `sc2`,
+`comparator`, `clkgen` with dacdrv, `bias`), side by side, the blocks' at a lower priority.
 
 Measured run times (design review R4; budget 4 min a whole-modulator run on one core): on the
 extracted first integrator (fingers joined; the chopped 1.8x ota1 and the 1.8x sc1), each of the
@@ -205,10 +207,13 @@ row in `signoff/pending`.
   `spice.py`, `sv.py`.
 - `rtl/sinc3.sv`: the decimator; `benches/decim.sh` with `benches/decim/`: its self-checking
   bench and reset test in Icarus; `flow/`: its run through the kit's stock OpenROAD flow.
-- `layout/int1.py` (sc1, and ota1 through `layout/ota1_part.py`): the first integrator drawn from
-  the kit's PCells (`make layout`);
+- `layout/`: the blocks drawn from the kit's PCells (`make layout`): `int1.py` (sc1, and ota1
+  through `ota1_part.py`, which also draws ota2 for `ota2.py`), `sc2.py`, `comparator.py`, and
+  `bias.py`, `clkgen.py`, `dacdrv.py` on `rows.py` (rows of devices and kit cells, a Metal3 track
+  a net, Metal4 trunks);
   `layout/extract.toml`: the configuration that `make layout` extracts with (not a sign-off one).
-- `signoff/`: the configurations (`sdm.toml`; `ota1.toml` and `sc1.toml` for the drawn blocks),
+- `signoff/`: the configurations (`sdm.toml`; one for each drawn block alone, `clkgen.toml` for
+  clkgen and dacdrv),
   the locked limits and `pending`; `corners/crossings.toml`: crossed corners, outside CI.
 - `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
 - `doc/datasheet.md`: the datasheet, its PNGs made by `make datasheet-plots` (`tools/datasheet_plots.py`)

@@ -7,8 +7,9 @@ sample at 4 MS/s (both phases of a 2 MHz clock sample: OSR 100 for a 20 kHz band
 into 40 kS/s words. The loop is the published double-sampling modulator with bilinear integrators
 ("Double-sampling sigma-delta ADCs with bilinear integrators", Rombouts, De Maeyer, Weyten, section
 4.1), second order, with every DAC branch fully floating, so that path mismatch folds no
-quantization noise. Circuits: hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rsil; the
-first integrator (sc1 and ota1) is drawn and extracted.
+quantization noise. Circuits: hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rsil; all
+eight leaf blocks are drawn (KLayout scripts from the kit's PCells and standard cells) and
+extracted.
 
 Every figure below names its run and says whether it comes from the model (the real-number model,
 `model/sdm.sv`, with parameters from block simulations at the same corner), the schematic, or the
@@ -137,10 +138,39 @@ Chopping costs the settling little: at slow, on the schematic, the settling benc
 (notes/failures.md): ~0.0005% of a full-scale step. Area: sc1 347,920 um2, ota1 36,744 um2; sc1's MIM
 is 88% of the kit's recommended MIM area for a whole chip (notes/failures.md).
 
+## The core as drawn
+
+Each block is drawn by a short KLayout script from the kit's PCells (`make layout`), with the kit's
+standard cells placed where its schematic uses them; each is DRC-clean in the kit's deck,
+LVS-matched and extracted by Magic (fingers joined by tools/pex_merge.py), and judged alone in its
+own configuration. Figures from those configurations' runs of 2026-12-24 (`signoff run
+signoff/<block>.toml`, extracted; the row's worst corner first).
+
+| block | drawn size (um) | area (um2) | matching as drawn | own row (limit): extracted figure |
+|---|---|---|---|---|
+| sc1 | 592.0 x 587.7 | 347,918 | common-centroid array, half-width dummies; Cd1's anti-parallel pairs and their switches drawn once and turned 180 degrees | plate_diff (<= 1 fF): 4.5e-6 fF |
+| ota1 | 171.3 x 214.5 | 36,744 | rows of units, pairs interleaved common-centroid with end dummies; choppers in groups of four | offset, 30 seeds (+-6 mV): -1.72 to 1.56 mV |
+| sc2 | 276.3 x 231.9 | 64,073 | 4 x 10 slots whose map is its own 180-degree image (C2, Cf2 common-centroid), half-width dummy ring; the four Cwb half-units around a channel of their own, each side's pair and its switches 180-degree images | plate_diff (<= 2 fF): 0.13 fF; plate_load (<= 15 fF, design review M2): 16.4 fF, missed (pending) |
+| ota2 | 126.2 x 118.7 | 14,982 | ota1's manner: input pair ABBA with end dummies, sources and cascodes interleaved, the four CMFB Cs common-centroid in one column | loop2 DM phase margin (>= 60 deg): 80.2 deg (fast) |
+| comparator | 60.6 x 36.0 | 2,180 | StrongARM's half and its wiring drawn once and mirrored (half-tracks a side net, one symmetric crossing for the pair's drains and one for the cross-couple), input pair ABBA with dummies and shielded tracks; SR latch cells mirror-symmetric, the kit flip-flop on its own VDDD rail | decision for 1 mV (<= 3 ns): 1.39 ns (slow); offset from the drawing alone +15 uV (tt) |
+| clkgen | 93.5 x 70.1 | 6,556 | rows: phase 1's latch and early gate left of the shared STROBE/D1 stage, phase 2's mirrored right; kit inverters in one row; the slow ramps' tracks and trunks beside the supplies only | non-overlap (3 to 10 ns): 5.39 to 6.32 ns; stale-bit margin (>= 0): 2.21 ns (fast) |
+| dacdrv | 60.6 x 76.4 | 4,631 | rows: the four D decodes drawn alike, then the two W decodes; one kit inverter | (with clkgen) |
+| bias | 133.8 x 84.0 | 11,243 | reference rsil in ten-segment halves with end dummies; the VBN mirror common-centroid (MN2's eight units about MN1's two, MO1, MN4, MO2 at the centre) with dummies; PMOS mirror MP1 MP2 MP3 MP2 MP1 | start-up (<= 20 us): 0 us |
+| core | | 488,327 | sum of the eight blocks' boxes; sc1's and sc2's MIM arrays are most of it | |
+
+What moved when the blocks were drawn (notes/failures.md): clkgen's non-overlap grew from 3.3 ns on
+the schematic (no wire loads) to 5.4 to 6.3 ns extracted, as the slow stages' ramp nodes carry ~20
+fF of wiring beside their 37.5 fF MIM (before the fix that keeps them off the clock lines they also
+coupled 4 to 13 fF to CLK and PH1); bias's reference resistor, first drawn in 35 um segments, read
+3.4% high from the segments' heads (Iref 5% low) until the segments were shortened to 33.8 um; the
+comparator's first drawing, its halves placed but not wired as mirror images, had a systematic
+offset of -17.7 mV (every 1 mV decision the same way) until the half and its wiring were drawn once
+and mirrored (+15 uV).
+
 ## Curves
 
 Each PNG is made by `make datasheet-plots RUN=...` (`tools/datasheet_plots.py`) from the folder of
-the sign-off run it names in its title; the layout pictures by `make layout` (`layout/int1.py`).
+the sign-off run it names in its title; the layout pictures by `make layout` (`layout/*.py`).
 
 - Spectrum at -6 dBFS, model at fast and 125 C (the worst corner of the sndr row), with that run's
   block parameters: ![spectrum](spectrum.png)
@@ -155,6 +185,10 @@ the sign-off run it names in its title; the layout pictures by `make layout` (`l
   place of the chopped 1/f level: ![chopping](chopping.png)
 - The first integrator as drawn: switched capacitors (sc1) ![sc1](sc1_layout.png) and OTA (ota1)
   ![ota1](ota1_layout.png)
+- The second integrator: sc2 ![sc2](sc2_layout.png) and ota2 ![ota2](ota2_layout.png)
+- The comparator ![comparator](comparator_layout.png), the clock generator
+  ![clkgen](clkgen_layout.png), the DAC drivers ![dacdrv](dacdrv_layout.png) and the bias block
+  ![bias](bias_layout.png)
 
 ## The model
 

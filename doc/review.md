@@ -44,11 +44,11 @@ that failed stands in signoff/pending), SIGNOFF PASS for ota1 and sc1.
 
 | finding | fix | run | result so far |
 |---|---|---|---|
-| L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing. Set 1, extracted: plates1 0.069 fF at every corner; but each DAC plate carries 167-170 fF to VSS (mostly its shield tracks), which the floating DAC empties into the summing node every phase: a ~4% DAC gain error on the DC transfer (err_fs 0.0191 at -0.5 FS, 0.01999 at +0.5 FS at tt, against 0.02), with no noise folded since the plates stay equal; pending (sc1_dac_plate_wiring). Model (tests/test_model.py): 15 fF of plate difference on I1 reads 65.8 dB against 79.6 dB (the review's 65.7 dB), equal plates within 0.3 dB; the model takes each plate's parasitic from the netlist signoff simulates (extracted sc1: ~194 fF a plate with every extracted capacitor on it, 0.06 fF apart), so the DC gain error appears in the model too (dc's model_err_fs, CI run F: 0 to 0.0013 FS over the 15 runs, row model_agreement met) |
+| L1: floating DAC capacitors fold noise through their plate parasitics | Cd1 (sc1) and Cwb (sc2) from anti-parallel unit pairs (Cwb: two 9.1 um half-units); every unit's bottom plate carries its own `cparasitic` to VSS in the schematic (9.73 fF for 28.8 um, 2.97 fF for 12.9 um, 1.89 fF for 9.1 um: the kit's Magic extraction figures for Metal5 to substrate, 7.136 aF/um2 and 27.527 aF/um, over the PCell's plate); sc1 drawn with the two plates of each branch routed alike (shielded tracks, trunks of one length) | new benches plates1 (sc1) and plates2 (sc2): each floating branch's plate difference from small-signal REFP currents, path switches open; own rows i1_plate_diff (<= 1 fF) and i2_plate_diff (<= 2 fF) in signoff/sdm.toml, plate_diff in signoff/sc1.toml; faults fault_circuit (one Cwb half-unit the same way round: plates2) and fault_layout (one plate's track run long: sc1's row) | schematic: plates1 4e-9 fF, plates2 4e-12 fF (exact symmetry); the old orientation, by hand in a copy: 19.46 fF (2 x 9.73, the known answer); the Cwb fault 3.78 fF. Extracted sc1 (`signoff run signoff/sc1.toml`): 0.069 fF (P), 0.047 fF (N), DRC clean, LVS matched; the layout fault reads 22.3 fF with DRC and LVS still passing. Set 1, extracted: plates1 0.069 fF at every corner; but each DAC plate carries 167-170 fF to VSS (mostly its shield tracks), which the floating DAC empties into the summing node every phase: a ~4% DAC gain error on the DC transfer (err_fs 0.0191 at -0.5 FS, 0.01999 at +0.5 FS at tt, against 0.02), with no noise folded since the plates stay equal; pending (sc1_dac_plate_wiring). Model (tests/test_model.py): 15 fF of plate difference on I1 reads 65.8 dB against 79.6 dB (the review's 65.7 dB), equal plates within 0.3 dB; the model takes each plate's parasitic from the netlist signoff simulates (extracted sc1: ~194 fF a plate with every extracted capacitor on it, 0.06 fF apart), so the DC gain error appears in the model too (dc's model_err_fs, CI run F: 0 to 0.0013 FS over the 15 runs, row model_agreement met) Drawn sc2 (signoff/sc2.toml, 2026-12-24, extracted): plates2 0.13 fF at every corner (row <= 2 fF); its layout fault (one Cwb plate track 40 um long) reads 2.74 fF with DRC and LVS passing. On the extracted sc2 the same-way slip moves the difference only to 0.21..0.28 fF (Magic gives the bottom plate far less substrate capacitance than the stand-ins), so fault_circuit is retired (pending review_L1_same_way_fault) |
 | L2: whole-modulator transients stop with 'timestep too small' | Gear order 2 at reltol 1e-4 ([spice] options) and a time point forced every 1 ns for 8 ns after each clock edge (two 1 uV pulse sources into 1 Mohm in benches/sdm_env.spice, a numerical aid), widened to 16 ns (four sources) with issue 5, after the settling bench stopped 9 ns after an edge at slow/125 C (notes/failures.md). At a stop (tt, +0.25 FS, without those breakpoints: 2.85 us) a step grown to ~1 ns on clkgen's lead ramp lands in the edge cascade and Newton fails; the circuit's state there is an ordinary edge, no race found. ngspice's OSDI load routine (read, not instrumented) restarts each PSP device from the failed Newton iterate, so smaller retry steps do not rescue a failed step | the 15 dc decks (tt, slow, fast at five inputs), run D; and the whole sign-off in CI (run E) | run D (schematic): all 15 ran through, err_fs 0 to 0.0027; the same with reltol 1e-3 and a 10 ns maximum step: 8 of 12 started stopped; without the breakpoints, tt at +0.25 FS stopped at 2.85 us (notes/failures.md). Run E (CI on a clean clone): all 15 ran through with the same readings; convert_tt met (worst 0.0024 FS at -0.5 FS), dc_quarter met at tt, slow, fast (worst 0.0015 FS at slow). Then on issue 5's circuit the 16 ns setting stopped fast at +0.25 FS at 58.6 us in CI (commit 849f59f, schematic core; attempt 4). Set 1 (the same setting, extracted core with fingers joined): all 15 ran through, 39 to 47 min each, eight at once; the clean-clone CI of commit 47c8515 ran all 15 through too (40 to 50 min each, CI 6151 s) (notes/failures.md) |
 | L3: the settling bench switched the DAC bit inside the ending phase | the bench's bit from a kit flip-flop (sg13g2_dfrbp_1) clocked by clkgen's DCLK, D changing mid-phase; breakpoints after each edge as the dc bench | `settling` at slow, -40 C and 125 C | before (bit from a pulse): 0.27% / 0.44%; after, schematic: 0.0165% / 0.092%; with sc1 extracted (ota1 schematic): 0.0147% / 0.0672%; with sc1 and ota1 both extracted (final sizes, `signoff sim` at 12:03): 0.0266% / 0.0841%, against 0.1%; the sign-off's settling row now runs both as schematics (signoff/sdm.toml), and there (no wire loads) it reads 0.0136% / 0.108%: missed, pending. Set 1 (ota1 and sc1 extracted, fingers joined): 0.0177% at -40 C, 0.0833% at 125 C: met |
 | L4: the loop benches printed a phase margin from any operating point | pm_dm_deg and pm_cm_deg read 0 (an echo names the failed condition) unless the output common mode is within 5 mV of VOCM, the output differential within 5 mV and the loop gain at 1 kHz (a0_dm_db, printed) >= 60 dB; the -35 mV differential at fast was the bench's (switch leakage through its 10 Mohm DC paths): a DC trim cancels it, and a 1 MH in series with each path keeps it off the loop above DC. OTA2 re-sized for gain; an OTA1 re-sizing was returned because it broke settling (notes/failures.md) | `loop1`, `loop2` at tt, slow, fast (sc1 extracted in loop1) | final ota1 (earlier sizes), drawn and extracted: loop1 at fast A0 60.8 dB, PM DM 87.9 deg, CM 91.9 deg (tt and slow of the final ota1 not rerun). With the re-sized ota1 (not kept), loop1: PM DM 103.3 / 103.7 / 85.2 deg, CM 90.8 / 89.3 / 90.0 deg, A0 72.3 / 73.8 / 66.9 dB at tt / slow / fast, output CM within 0.24 mV, DM within 0.11 mV; loop2: DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7, A0 70.4 / 72.3 / 64.6 dB. Before the re-sizing, with the mended bench, ota2 read 56.9 dB at fast: it would have failed. Set 1 (ota1 and sc1 extracted): loop1 A0 66.3 / 67.8 / 60.9 dB, PM DM 106.8 / 106.2 / 88.5 deg, CM 93.1 / 91.6 / 92.2 deg at tt / slow / fast; loop2 A0 70.4 / 72.3 / 64.6 dB, PM DM 86.9 / 95.2 / 80.6, CM 99.9 / 101.7 / 98.7 |
-| L5: the stale-bit margin could not go negative | margin = first closing of any DAC line after the ending phase falls, less the time Q is valid; a line that closes and opens again within the gap is counted (dac_glitches) and voids the margin | `timing` at slow and fast | schematic: margin 1.71 ns at slow, 1.34 ns at fast; dac_glitches 0 at both |
+| L5: the stale-bit margin could not go negative | margin = first closing of any DAC line after the ending phase falls, less the time Q is valid; a line that closes and opens again within the gap is counted (dac_glitches) and voids the margin | `timing` at slow and fast | schematic: margin 1.71 ns at slow, 1.34 ns at fast; dac_glitches 0 at both On the drawn clkgen and dacdrv (signoff/clkgen.toml, extracted, 2026-12-24): margin 2.21 ns (fast) to 2.74 ns (slow), non-overlap 5.39 to 6.32 ns |
 | L6: DOUT and DCLK were internal nodes on the pins | kit buffers (sg13g2_buf_2) from Q to DOUT and from clkgen's DCK to DCLK inside `sdm` (top/sdm.spice) | `timing` with the buffers and the pins loaded as the decimator loads them (DOUT into a kit flip-flop's D sampled on DCLK's fall through an inverter, 20 fF of wire on each pin); decim_sample_errors counts gaps where that flip-flop does not hold the new bit | schematic: margin as L5 (1.71 / 1.34 ns), decim_sample_errors 0 at fast; the whole modulator with the buffers: dc at tt, +0.25 FS, err_fs 0.00024 (28 min alone) |
 | L7: thermal noise left too little margin | noise1 covers the whole first integrator held in each phase and prints each source's share from the charge it leaves on the capacitors (sampling C1; transfer C1 and Cd1, whose noise returns through (1+z^-1); the OTA), an estimate; OTA1's boost amplifiers, current sources and cascodes re-sized (L = 4 um sources), then returned | `noise1` at fast/125 C (`--schematic`: it names sc1's devices) | estimate (schematic), with the re-sized ota1: input branch 88.15 dB, DAC 90.73 dB, OTA 86.73 dB (83.5 dB with the earlier sizes, which are kept: the re-sizing broke settling), total 83.47 dB (81.6 dB as kept) against 86 dB: missed, pending. The input branch and DAC alone cap the total at 86.2 dB with C1 = 5 pF: 86 dB needs ~1.8x the capacitors and a quieter OTA (notes/failures.md). The model's noise (noise1's total with split = 0, on the extracted core; it also counts the bias block and sc2's switches): 112 to 146 uV a sample referred to the input, and the model's SNDR with it 77.4 to 78.0 dB at the six points of the sndr row (CI run F, model), against 76 dB |
 | L8: the comparator bench applied 0.5 mV, not the 1 mV it names | value mended: +-vd/2 a side, +-vd = 1 mV differential | `comparator` at slow | schematic: 0.93 ns decision for 1 mV at slow/-40 C (<= 3 ns); R3's 1.00 ns was at 0.5 mV |
@@ -66,7 +66,7 @@ extracted (fingers joined) in every run below unless it says schematic.
 | finding | fix | run | result |
 |---|---|---|---|
 | M1: OTA1's flicker noise never counted | OTA1 chopped at the phase rate (inputs, folding nodes, top sources, boost amplifiers; CHA/CHB from PH1/PH2); new bench `noise_band` (model/noise_band.py, a command: ota1 in its integrator's feedback network with its real capacitors, flicker over 61 Hz to 20 kHz plus the sampled white noise, each device's share, referred to the input by (C1 + 2 Cd1)/C1, an estimate) and its row noise_band (>= 84 dB, every corner); the model's noise a seeded spectrum (white plus 1/f); planted fault fault_chopper_tied (tests/faults/int1_chopper_tied.patch: the choppers' clocks tied) | noise_band at tt, slow/-40 C, fast/125 C (run G); the model bench at the six points of the sndr row (run G); the fault in runs G and H | noise_band (extracted): 86.30 / 87.74 / 85.40 dB at tt / slow / fast against 84 (met); in-band flicker at the input after chopping 0.18 / 0.17 / 0.32 uV, without chopping 22.7 / 19.7 / 27.2 uV (77.3 / 78.5 / 75.8 dB: the review's ~2.4 dB shortfall), white 8.6 / 7.2 / 9.5 uV in band. The sndr row with the flicker counted (model): 78.30 to 78.93 dB at the six points (worst tt/125 C), against 76 and the issue's 78 (met). fault_chopper_tied: caught by noise_band, 77.3 / 78.5 / 75.8 dB at tt / slow / fast in run G's copy with the patch (and in run H). Noticed: at slow/125 C, not a corner of the row, four sc1 switches' flicker (1.33 uV each, counted whole: no chopper swaps them) lifts the model's 1/f level ~100x (noise_band 86.5 dB there, `signoff sim` by hand) |
-| M2: the drawn DAC plates carry ~170-194 fF each | sc1 redrawn (layout/int1.py): the DAC's switches beside the Cd1 units at the array's centre, plate nets ~35 um, alike, 2 um from neighbours, no shield along them; plates1 prints each plate's load; the layout fault's patch moved to the new plate track; the mismatch row perturbs cp1 and cp2 as two paths | sc1.toml (run G); dc (run H); the model's mismatch_drop (run G) | plate load 47.7 to 48.5 fF (extracted, three corners) against the 15 fF target: missed after three attempts (redraw, wider gaps, 0.75x switches; notes/failures.md), pending sc1_dac_plate_load_15ff: Cd1's own plates carry ~22 fF (MIM bottom plate ~14 fF), the switches' junctions ~22 fF. Plate difference 4.5e-6 fF (<= 1). DC gain error (run H): err_fs at -0.5 / +0.5 FS 0.0021 / 0.0024 (tt), 0.0022 / 0.0025 (slow), 0.0017 / 0.0025 (fast): a DC gain error of ~0.4 to 0.5%, from ~4%. mismatch_drop with the plates perturbed: 0.22 to 0.81 dB (<= 1, met); layout fault caught (runs G and H); sc1 DRC-clean, LVS-matched, 347,920 um2 |
+| M2: the drawn DAC plates carry ~170-194 fF each | sc1 redrawn (layout/int1.py): the DAC's switches beside the Cd1 units at the array's centre, plate nets ~35 um, alike, 2 um from neighbours, no shield along them; plates1 prints each plate's load; the layout fault's patch moved to the new plate track; the mismatch row perturbs cp1 and cp2 as two paths | sc1.toml (run G); dc (run H); the model's mismatch_drop (run G) | plate load 47.7 to 48.5 fF (extracted, three corners) against the 15 fF target: missed after three attempts (redraw, wider gaps, 0.75x switches; notes/failures.md), pending sc1_dac_plate_load_15ff: Cd1's own plates carry ~22 fF (MIM bottom plate ~14 fF), the switches' junctions ~22 fF. Plate difference 4.5e-6 fF (<= 1). DC gain error (run H): err_fs at -0.5 / +0.5 FS 0.0021 / 0.0024 (tt), 0.0022 / 0.0025 (slow), 0.0017 / 0.0025 (fast): a DC gain error of ~0.4 to 0.5%, from ~4%. mismatch_drop with the plates perturbed: 0.22 to 0.81 dB (<= 1, met); layout fault caught (runs G and H); sc1 DRC-clean, LVS-matched, 347,920 um2 sc2 drawn (2026-12-24, extracted): each Cwb plate 14.9 to 16.4 fF against 15 fF (row plate_load of signoff/sc2.toml, pending sc2:spec:plate_load; four attempts in notes/failures.md) |
 | M3: model terms assumed | model/blocks.py: slew from benches/slew.sp (each integrator's large step; its equation on the built coefficients), comparator offset from benches/comparator_offset.sp (16 fixed seeds, worst of mean +- 3 sigma), chopped OTA1's residual offset from ota1_offset with chop = 1 (4 seeds, times 2 at the input), the transfer window from timing, OTA gain against swing (ota_ac at 0 to 0.4 V), noise from noise_band; the model bench prints hd3_dbc | model at the six points (run G); dc's model_err_fs (run H); tests/test_model.py (known HD3, 1/f slope and level, offsets) | model (run G, six points): slew X1 8.7 to 18.7 V/us, X2 25 to 37 V/us; transfer window 239.6 to 245.9 ns; comparator offset -13.2 to -25.0 mV; OTA1's chopped residual 0.42 to 0.85 mV at the input; ota1's gain 64.5 dB balanced to 53.8 dB at 0.4 V (fast/125 C); HD3 at -6 dBFS -90.6 to -91.9 dBc; SNDR 78.30 to 78.93 dB. model_err_fs (run H): 0 to 0.00097 FS over the 15 runs (<= 0.01, met) |
 | M4: no row held full-scale conversion away from tt | project row convert_corners: dc.err_fs <= 0.02 FS at every corner and all five inputs (the dc bench's runs; no new run) | dc, 15 runs (run H) | all 15 ran through (transistor part 16 to 21 min each, eight at once); err_fs 0.00012 to 0.0025 FS, worst 0.0025436 at +0.5 FS at slow and fast (<= 0.02, met; under the issue's 0.01 reading); convert_tt worst 0.0024 FS, dc_quarter 0.0012 to 0.0015 FS |
 | M5: thermal noise and OTA1's gain short of budget | C1, Cd1, Cf1 1.8x (9, 4.5, 45 pF; unit 38.6 um), every sc1 switch 1.8x wider; OTA1's current 1.8x (~425 uA at tt), chopped, long current sources | noise1 at fast/125 C (schematic, estimate); ota_ac; settling and supply (run G) | thermal 85.65 dB at fast/125 C (input branch 90.8, DAC 93.5, OTA 88.4 dB) against 86 (81.6 before): missed after two attempts, pending. ota1 A0 at slow/125 C 65.0 dB balanced, 51.1 dB at 0.4 V: missed after three attempts, pending (the model carries it: HD3 above). Settling 0.0029% / 0.020% at slow -40 / 125 C (<= 0.1%, met); supply 0.530 mA (<= 0.6, met); noise_band's total 85.4 dB at fast/125 C (the review's >= 85 dB) |

@@ -655,3 +655,32 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   signoff/comparator.toml -j 2`: SIGNOFF PASS; t_dec 0.777 / 1.389 / 0.574 ns at tt / slow /
   fast, q_ok = 1 at each. Mismatch (report only, 8 samples, seed 1, tt): cmp_vos_v sigma 6.05 mV,
   -9.6 to +8.1 mV: the random offset of the devices, not the drawing (design review M3).
+
+### sc2 drawn (layout/sc2.py, signoff/sc2.toml)
+
+- Cwb plate load, first drawing (2026-12-24): Cwb's switches in the rows with the other switches, the
+  plates on Metal3 tracks and Metal4 trunks like every other net: plate_load 73 fF, plate_diff 27 fF
+  (limits 15 and 2 fF). Cause: ~200 um of track and trunk a plate, and plate a and b routed unlike.
+  Fix: Cwb's units face a channel C of their own at the array centre, their switches in it as two
+  half rows that are 180-degree images (plate a's, plate b's), plate wiring local: plate_diff 0.13 fF,
+  plate_load 18.5 fF.
+- Cwb plate load, 18.5 fF: long Metal4 drops across channel C (52 um). Fix: drops on Metal5 (further
+  from the substrate and the crossed tracks), the switch rows under the units' tabs (channel C 38 um):
+  17.2 fF.
+- Cwb tabs moved to shorten the plate tracks (P units' tabs 13.7 um apart): 19.1 fF, worse: the P and
+  N bottom-plate drops then ran 1 um apart across the channel (3.2 to 3.8 fF between P and N
+  plates). Fix: bottom-plate tabs of the P and N units of a column 6 um apart (CWB_TABS): 16.4 fF.
+- 1.5 um more after each plate track: 17.7 fF (longer drops, and the halves less alike), undone.
+- Open: plate_load 16.4 fF at slow (limit 15; 16.2 to 16.4 over the corners; P plates 15.1 to 15.2,
+  N plates 16.2 to 16.4). Of it ~4.5 fF are the four switches' junctions (the schematic alone gives
+  4.47 fF), so the wiring must come under ~10.5 fF a plate; it is ~11.5 to 12.4 fF extracted (about
+  5.5 fF to VSS: the Metal5 bottom plate, tabs, Metal5 drops, the Metal3 track and the switches'
+  climbs; 1 to 1.5 fF each to REFP, REFN, the summing node and the other side's plate).
+- Plate tracks' order taken from a Python set (hash order changes from run to run): the two halves of
+  channel C were sometimes drawn with the plates in different order, plate_diff 0.73 fF instead of
+  0.13 fF and the loads unlike. Fix: the order written out (P plate first, then N).
+- Not a layout failure but found with it: with the per-plate cparasitic stand-ins gone, the
+  extracted netlist shows the same-way slip (tests/faults/sc2_cwb_same_way.patch) as only 0.1 fF of
+  plate difference (0.13 -> 0.21..0.28 fF), not the ~3.8 fF the stand-ins (1.89 fF a 9.1 um bottom
+  plate) gave: Magic's extraction of the drawn units puts far less of the bottom plate on the
+  substrate than the header's hand estimate. The fault no longer fails i2_plate_diff.
