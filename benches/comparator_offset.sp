@@ -56,9 +56,10 @@ XLQ2 lqo q vddd 0 sg13g2_buf_2
 .save v(acc) v(q) v(half)
 .control
 set num_threads=1
-* a 0.2 ns largest step: the offset within 1 uV of a 0.1 ns step's (slow/-40 C, seed 1) and ~1.3x faster;
-* 0.5 ns stopped there with 'timestep too small' (notes/failures.md)
-tran 0.2n 730n uic
+* a 0.1 ns step: on the extracted comparator 0.2 ns stopped at fast/-40 C, seed 3, with 'timestep
+* too small' (clean-clone CI run I); 0.1 ns ran all 16 seeds there and the 83 decks of that run's
+* other points; 0.5 ns had stopped at slow/-40 C on the schematic (notes/failures.md)
+tran 0.1n 730n uic
 let hv = mean(v(half))
 * vin after the last of the 12 steps (taken 15 ns after STROBE 11)
 meas tran vth find v(acc) at=720n

@@ -595,6 +595,18 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   segment's two heads add ~18 ohm (ngspice at tt: ten of 35 um 4.89 kohm, one of 350 um 4.73
   kohm). Fix: segments of 33.8 um, and the schematic writes each half as the ten segments drawn
   (LVS compares the merged length): IBP1 9.77 uA at tt, 7.53 uA at slow.
+- **The first clean-clone CI of the drawn core failed on bias.toml (run I0, commit 8724bda).**
+  signoff/bias.toml's start-up bench (two 1 ms supply ramps, ~6 min of one core alone) ran at low
+  priority beside the whole modulator's eight transistor runs and was stopped at the default 30 min
+  limit at every corner (no value; every other configuration had passed or was still running).
+  Fix: `minutes = 90` on that bench; CI was restarted on the next commit.
+- **Clean-clone CI run I (commit f56c4f6, with the bias fix) failed: the model bench stopped at
+  fast/-40 C.** benches/comparator_offset.sp, seed 3, on the extracted comparator: 'timestep too
+  small' at 371 ns (trouble at vdda) with the 0.2 ns step, so sndr, sndr_stretch and
+  mismatch_drop were not measured (every other row and configuration was met or open as listed).
+  Fix: a 0.1 ns step; run by hand on that run's decks: all 16 seeds at fast/-40 C and the 83 decks
+  of its other five points ran through (cmp_steps_ok = 1 each). The whole CI was not rerun (no
+  time left in the session).
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
