@@ -59,7 +59,7 @@ comparator), so the sndr, sndr_stretch and mismatch_drop rows read "not measured
 takes a 0.1 ns step there (all 16 seeds at that point and the run's 83 other decks ran through by
 hand), and the whole CI has not been run on it yet. The last whole sign-off with those rows met is
 run H (commit 7efbba7, first integrator extracted: sndr 78.30 to 78.93 dB, mismatch_drop 0.22 to
-0.81 dB). Every other row of run I is met, and ota1, ota2, sc1, comparator, clkgen and bias signed
+0.81 dB). The five model points of run I that ran read sndr 77.77 dB (fast/125 C) to 78.72 dB, mismatch_drop 0 to 0.67 dB and HD3 -89.4 to -90.6 dBc (in their logs; not rows, since the sixth point stopped); the fall at fast/125 C from run H's 78.30 dB is not yet explained. Every other row of run I is met, and ota1, ota2, sc1, comparator, clkgen and bias signed
 off alone (sc2 open: its plate_load row, pending). Each row's status is signoff's: it reads "on the
 schematic" where a bench's deck holds kit cells or devices of its own that no layout holds (drivers,
 loads, probes); every leaf block in it ran from its extracted netlist. The notes after the table name their runs.

@@ -97,7 +97,7 @@ loads, probes) that no layout holds. Run I failed on the model bench at fast/-40
 offset search stopped with 'timestep too small' on the extracted comparator; a 0.1 ns step in the
 next commit, not yet run in CI), so the three `model.*` rows read "not measured" here; run H's
 figures for them (first integrator extracted): sndr 78.30 to 78.93 dB, mismatch_drop 0.22 to 0.81
-dB. Rows whose figure is `model.*` come from the model, with its parameters from block simulations
+dB. The five model points of run I that ran read sndr 77.77 dB (fast/125 C) to 78.72 dB, mismatch_drop 0 to 0.67 dB and HD3 -89.4 to -90.6 dBc (in their logs; not rows, since the sixth point stopped); the fall at fast/125 C from run H's 78.30 dB is not yet explained. Rows whose figure is `model.*` come from the model, with its parameters from block simulations
 at that corner and temperature; `dc.*` from the transistors (model_err_fs: the model against
 them). The decimator's rows are RTL and its flow's reports.
 
