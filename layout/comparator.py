@@ -29,6 +29,8 @@ import sys
 import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import rows  # noqa: E402
 ROOT = os.path.dirname(HERE)
 PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
 if db.Library.library_by_name('SG13_dev') is None:
@@ -411,18 +413,6 @@ def draw(ly):
     return top
 
 
-def png(gds, path):
-    import klayout.lay as lay
-    lv = lay.LayoutView()
-    lv.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get('KLAYOUT_PATH', '').split(':')[0], 'tech', 'sg13g2.lyp')
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.zoom_fit()
-    lv.save_image(path, 600, 600)
-
-
 ly = db.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
@@ -433,6 +423,6 @@ cell.write(out)
 bb = cell.dbbox()
 print('comparator.py: wrote build/gds/comparator.gds, %.2f x %.2f um' % (bb.width(), bb.height()))
 try:
-    png(out, os.path.join(ROOT, 'doc', 'comparator_layout.png'))
+    rows.png(out, os.path.join(ROOT, 'doc', 'comparator_layout.png'), 600, 600)
 except Exception as e:
     print('no picture:', e)

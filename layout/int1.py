@@ -51,6 +51,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__)) if '__file__' in globals() else os.path.abspath('layout')
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+import rows  # noqa: E402
 if db.Library.library_by_name('SG13_dev') is None:          # the kit's PCells (batch mode skips autorun)
     _kp = os.path.join(os.environ.get('KLAYOUT_PATH', os.path.join(
         os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout')).split(':')[0], 'python')
@@ -66,31 +67,16 @@ TEXT = {'M1': (8, 25), 'M2': (10, 25), 'M3': (30, 25), 'M4': (50, 25), 'M5': (67
         'TM1': (126, 25)}
 
 
-def si(v):
-    """'28.8u' -> 28.8 (um)."""
-    mult = {'u': 1.0, 'n': 1e-3, 'p': 1e-6}
-    return float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e6
-
-
 def read_netlist(path, name):
-    ports, mos, caps = [], [], []
-    inside = False
-    for line in open(path):
-        t = line.split(';')[0].split()
-        if not t or t[0].startswith('*'):
-            continue
-        if t[0].lower() == '.subckt' and t[1] == name:
-            ports, inside = t[2:], True
-        elif t[0].lower() == '.ends':
-            inside = False
-        elif inside and t[0][0] in 'Xx':
-            pos = [x for x in t[1:] if '=' not in x]
-            kv = dict(x.split('=', 1) for x in t[1:] if '=' in x)
-            if pos[-1] in ('sg13_lv_nmos', 'sg13_lv_pmos'):
-                mos.append(dict(name=t[0], d=pos[0], g=pos[1], s=pos[2], b=pos[3], model=pos[4],
-                                w=si(kv['w']), l=si(kv['l']), ng=int(kv.get('ng', '1'))))
-            elif pos[-1] == 'cap_cmim':
-                caps.append(dict(name=t[0], p=pos[0], m=pos[1], w=si(kv['w'])))
+    """Ports, MOS devices and MIM capacitors of .subckt name (layout/rows.py reads the netlist)."""
+    ports, dev = rows.read_spice(path, name)
+    mos, caps = [], []
+    for n, d in dev.items():
+        if d['model'] in ('sg13_lv_nmos', 'sg13_lv_pmos'):
+            dd, g, s, b = d['nodes'][:4]
+            mos.append(dict(name=n, d=dd, g=g, s=s, b=b, model=d['model'], w=d['w'], l=d['l'], ng=d['ng']))
+        elif d['model'] == 'cap_cmim':
+            caps.append(dict(name=n, p=d['nodes'][0], m=d['nodes'][1], w=d['w']))
     return ports, mos, caps
 
 
@@ -738,26 +724,10 @@ def main():
     out = os.path.join(GDS, 'sc1.gds')
     ly.write(out)
     print('int1.py: wrote build/gds/sc1.gds, %.0f x %.0f um' % (top.dbbox().width(), top.dbbox().height()))
-    png(out, os.path.join(ROOT, 'doc', 'sc1_layout.png'))
+    rows.png(out, os.path.join(ROOT, 'doc', 'sc1_layout.png'), 900, 900)
+    print('int1.py: wrote doc/sc1_layout.png')
     if failed:
         sys.exit(1)
-
-
-def png(gds, path):
-    """A small picture of the layout, in the kit's layer colours."""
-    try:
-        import klayout.lay as lay
-    except ImportError:
-        import pya as lay
-    lv = lay.LayoutView()
-    lv.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get('KLAYOUT_PATH', '').split(':')[0], 'tech', 'sg13g2.lyp')
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.zoom_fit()
-    lv.save_image(path, 900, 900)
-    print('int1.py: wrote', os.path.relpath(path, ROOT))
 
 
 main()

@@ -25,6 +25,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)) if '__file__' in globals() else 'layout')
+from rows import read_spice  # noqa: E402
+
 
 # ---- the rows (bottom to top), each a list of segments (kind, bulk net, items, dummies) ----
 # A segment has its own tap strip (and n-well); dummies: one at each end, all on the bulk.
@@ -74,30 +77,8 @@ def draw_ota(ly, spice, name, rows, cap_order=None):
     if not ly.technology_name:
         ly.technology_name = 'sg13g2'
 
-    # ---- the netlist: ports and X lines of .subckt <name> ----
-    def si(v):  # '16u' -> 16.0 (um); a bare number is in metres
-        mult = {'u': 1.0, 'n': 1e-3, 'p': 1e-6, 'm': 1e3}
-        return float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e6
-    ports, dev, lines = [], {}, []
-    for line in open(spice):                               # '+' lines continue the last one
-        line = line.split('$')[0]
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        t = line.split()
-        if t and t[0].lower() == '.subckt':
-            ports = t[2:]
-        elif t and t[0][0] in 'Xx':
-            pos = [x for x in t[1:] if '=' not in x]
-            kv = dict(x.split('=', 1) for x in t[1:] if '=' in x)
-            if pos[-1] == 'cparasitic':
-                continue                                    # wire loads: not drawn
-            d = {'nodes': pos[:-1], 'model': pos[-1]}
-            d.update({k: si(kv[k]) for k in ('w', 'l') if k in kv})
-            d['ng'] = int(kv.get('ng', '1'))
-            dev[t[0]] = d
+    # ---- the netlist: ports and devices of .subckt <name> (wire loads are not drawn) ----
+    ports, dev = read_spice(spice, name)
 
     top = ly.create_cell(name)
     lay = {n: ly.layer(a, b) for n, (a, b) in dict(

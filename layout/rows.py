@@ -325,25 +325,12 @@ class Block:
         """Trunks, capacitors and port labels; checks that every device is drawn whole."""
         dev, ports = self.dev, self.ports
         caps = [n for n in dev if dev[n]['model'] == 'cap_cmim']
-        count = {}
-        for tracks, _ in self.channels:
-            for n in tracks:
-                count[n] = count.get(n, 0) + 1
+        count = self.track_count()
         for n in caps:
             for net in dev[n]['nodes']:
                 count[net] = count.get(net, 0) + 2
-        trunks = list(ports) + sorted(n for n in count if count[n] > 1 and n not in ports)
-        first = [n for n in self.slow if n in trunks] + [n for n in SUPPLIES if n in trunks]
-        trunks = first + [n for n in trunks if n not in first]   # slow ramps, then the supplies
-        xt, x = {}, self.xmax + 1.5
-        for n in trunks:                                 # the two sides' trunks side by side
-            if n in xt:
-                continue
-            for m in (n, self.partner.get(n)):
-                if m in trunks and m not in xt:
-                    x += self.wd(m) / 2
-                    xt[m] = x
-                    x += self.wd(m) / 2 + (2.0 if m in self.slow else 0.6)
+        trunks = self.trunk_order(list(ports) + sorted(n for n in count if count[n] > 1 and n not in ports))
+        xt, x = self.trunk_x(trunks)
         span = {n: [] for n in trunks}
         for tracks, stubs in self.channels:
             xs = {n: [] for n in tracks}
@@ -376,20 +363,54 @@ class Block:
                 span[net].append(yy)
             yc += h + 4.0
             self.drawn[n] = 1
-        ytop = max(self.y, yc) + 1.0
-        for n in trunks:                                 # a port that no device uses: its pin only
+        self.draw_trunks(trunks, xt, span, max(self.y, yc) + 1.0)
+        self.check_whole(lambda n: dev[n]['ng'] if dev[n]['model'].startswith('sg13_lv')
+                         or dev[n]['model'] == 'rsil' else 1)
+        return self.top
+
+    def track_count(self):
+        """How many channels each net has a track in."""
+        count = {}
+        for tracks, _ in self.channels:
+            for n in tracks:
+                count[n] = count.get(n, 0) + 1
+        return count
+
+    def trunk_order(self, trunks):
+        """The trunks with the slow ramps first, then the supplies, then the rest in order."""
+        first = [n for n in self.slow if n in trunks] + [n for n in SUPPLIES if n in trunks]
+        return first + [n for n in trunks if n not in first]
+
+    def trunk_x(self, trunks):
+        """Each trunk's x, right of the rows (the two sides' trunks side by side), and the x just
+        right of the last."""
+        xt, x = {}, self.xmax + 1.5
+        for n in trunks:
+            if n in xt:
+                continue
+            for m in (n, self.partner.get(n)):
+                if m in trunks and m not in xt:
+                    x += self.wd(m) / 2
+                    xt[m] = x
+                    x += self.wd(m) / 2 + (2.0 if m in self.slow else 0.6)
+        return xt, x
+
+    def draw_trunks(self, trunks, xt, span, ytop):
+        """Each trunk in Metal4 over the heights it is tapped at; a port's reaches ytop with its
+        pin and label (a port that no device uses: its pin only)."""
+        for n in trunks:
             y0, y1 = min(span[n] or [ytop - 2.0]) - 0.2, max(span[n] or [ytop]) + 0.2
-            if n in ports:
+            if n in self.ports:
                 y1 = ytop
                 self.box('m4pin', xt[n] - self.wd(n) / 2, ytop - 1.0, xt[n] + self.wd(n) / 2, ytop)
                 self.top.shapes(self.li['m4txt']).insert(db.DText(n, db.DTrans(xt[n], ytop - 0.5)))
             self.box('m4', xt[n] - self.wd(n) / 2, y0, xt[n] + self.wd(n) / 2, y1)
-        wrong = ['%s (%d of %d)' % (n, self.drawn.get(n, 0), dev[n]['ng'] if dev[n]['model'].startswith('sg13_lv')
-                 or dev[n]['model'] == 'rsil' else 1) for n in dev
-                 if self.drawn.get(n, 0) != (dev[n]['ng'] if dev[n]['model'].startswith('sg13_lv')
-                                             or dev[n]['model'] == 'rsil' else 1)]
+
+    def check_whole(self, full):
+        """Every device drawn whole: full(name) is how many pieces it must have."""
+        wrong = ['%s (%d of %d)' % (n, self.drawn.get(n, 0), full(n)) for n in self.dev
+                 if self.drawn.get(n, 0) != full(n)]
         assert not wrong, 'devices not drawn whole: %s' % ', '.join(wrong)
-        return self.top
 
 
 def write(block, root):
@@ -401,17 +422,22 @@ def write(block, root):
     bb = cell.dbbox()
     print('wrote %s, %.1f x %.1f um' % (os.path.relpath(gds, root), bb.width(), bb.height()))
     try:
-        import klayout.lay as lay
-        lv = lay.LayoutView()
-        lv.load_layout(gds)
-        lyp = os.path.join(os.environ.get('KLAYOUT_PATH', '').split(':')[0], 'tech', 'sg13g2.lyp')
-        if os.path.exists(lyp):
-            lv.load_layer_props(lyp)
-        lv.max_hier()
-        lv.zoom_fit()
-        png = os.path.join(root, 'doc', block.name + '_layout.png')
+        png_path = os.path.join(root, 'doc', block.name + '_layout.png')
         w = 600
-        lv.save_image(png, w, max(200, int(w * bb.height() / bb.width())))
-        print('wrote', os.path.relpath(png, root))
+        png(gds, png_path, w, max(200, int(w * bb.height() / bb.width())))
+        print('wrote', os.path.relpath(png_path, root))
     except Exception as e:                               # the GDS is what matters
         print('no picture:', e)
+
+
+def png(gds, path, width, height):
+    """A small picture of a layout, in the kit's layer colours."""
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get('KLAYOUT_PATH', '').split(':')[0], 'tech', 'sg13g2.lyp')
+    if os.path.exists(lyp):
+        lv.load_layer_props(lyp)
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.save_image(path, width, height)

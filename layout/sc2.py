@@ -220,10 +220,7 @@ class Sc2(rows.Block):
         """Trunks, the capacitor array and port labels; checks that every device is drawn whole."""
         dev, ports = self.dev, self.ports
         caps = [n for n in dev if dev[n]['model'] == 'cap_cmim']
-        count = {}
-        for tracks, _ in self.channels:
-            for n in tracks:
-                count[n] = count.get(n, 0) + 1
+        count = self.track_count()
         plates = set()
         for n in caps:
             if any(n == GROUPS[k] for k in CWB):
@@ -234,19 +231,9 @@ class Sc2(rows.Block):
         for n in ports:
             count[n] = 2
         count['VSS'] = count.get('VSS', 0) + 2
-        trunks = list(ports) + sorted(n for n in count if count[n] > 1 and n not in ports
-                                          and n not in plates)
-        first = [n for n in self.slow if n in trunks] + [n for n in rows.SUPPLIES if n in trunks]
-        trunks = first + [n for n in trunks if n not in first]
-        xt, x = {}, self.xmax + 1.5
-        for n in trunks:
-            if n in xt:
-                continue
-            for m in (n, self.partner.get(n)):
-                if m in trunks and m not in xt:
-                    x += self.wd(m) / 2
-                    xt[m] = x
-                    x += self.wd(m) / 2 + (2.0 if m in self.slow else 0.6)
+        trunks = self.trunk_order(list(ports) + sorted(n for n in count if count[n] > 1 and n not in ports
+                                                       and n not in plates))
+        xt, x = self.trunk_x(trunks)
         span = {n: [] for n in trunks}
         # Cwb's switches: plate a's of both sides in one row drawn apart (cell sc2_cwb_a), plate
         # b's likewise (sc2_cwb_b, the same drawing with the other devices' names), placed in
@@ -315,18 +302,8 @@ class Sc2(rows.Block):
         self.box('m5', xt['VSS'] - 0.4, ytie - 0.4, xs5 + 0.5, ytie + 0.4)
         self.via(xt['VSS'], ytie, 4, 5, n=1, pad=0.8)
         span['VSS'].append(ytie)
-        ytop = max(self.y, yarr) + 1.0
-        for n in trunks:
-            y0, y1 = min(span[n] or [ytop - 2.0]) - 0.2, max(span[n] or [ytop]) + 0.2
-            if n in ports:
-                y1 = ytop
-                self.box('m4pin', xt[n] - self.wd(n) / 2, ytop - 1.0, xt[n] + self.wd(n) / 2, ytop)
-                self.top.shapes(self.li['m4txt']).insert(db.DText(n, db.DTrans(xt[n], ytop - 0.5)))
-            self.box('m4', xt[n] - self.wd(n) / 2, y0, xt[n] + self.wd(n) / 2, y1)
-        full = lambda n: dev[n]['ng'] if dev[n]['model'].startswith('sg13_lv') else 1
-        wrong = ['%s (%d of %d)' % (n, self.drawn.get(n, 0), full(n)) for n in dev
-                 if self.drawn.get(n, 0) != full(n)]
-        assert not wrong, 'devices not drawn whole: %s' % ', '.join(wrong)
+        self.draw_trunks(trunks, xt, span, max(self.y, yarr) + 1.0)
+        self.check_whole(lambda n: dev[n]['ng'] if dev[n]['model'].startswith('sg13_lv') else 1)
         return self.top
 
 

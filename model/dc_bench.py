@@ -22,7 +22,7 @@ from model.spice import SpiceError, compose, environment, run
 from model.weighted_mean import LENGTH, BitstreamError, weighted_mean
 
 DECISIONS = 288  # the transistor run's: 72 us from the supply ramp, 250 ns a decision
-TRANSISTOR_MINUTES = 72
+TRANSISTOR_MINUTES = 105  # inside the bench's 110 min in signoff/sdm.toml
 
 
 def vin_fs():
