@@ -17,8 +17,9 @@
 #   make datasheet-plots RUN="..." [FOLDER=...]   doc/spectrum.png, sndr_levels.png, dc_transfer.png
 #                   from a sign-off run's folder (default build/signoff/sdm); needs
 #                   requirements-plots.txt (matplotlib), outside CI
-#   make layout     the first integrator drawn: build/gds/ota1.gds, build/gds/sc1.gds (layout/int1.py),
-#                   extracted (signoff extract) with fingers joined: build/pex/ota1.spice, sc1.spice
+#   make layout     the eight blocks drawn: build/gds/<block>.gds (layout/int1.py for ota1 and sc1,
+#                   layout/<block>.py for the others), extracted (signoff extract) with fingers
+#                   joined: build/pex/<block>.spice; make layout-<block>: one of them
 CONFIG := signoff/sdm.toml
 PDK_ROOT ?= /opt/pdk
 SIM := signoff sim $(CONFIG)
