@@ -607,6 +607,19 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   Fix: a 0.1 ns step; run by hand on that run's decks: all 16 seeds at fast/-40 C and the 83 decks
   of its other five points ran through (cmp_steps_ok = 1 each). The whole CI was not rerun (no
   time left in the session).
+- **sndr at fast/125 C moved from 78.30 (run H) to 77.77 (run I) and back to 78.15 dB (run J).**
+  Not a failure, a sensitivity. The circuit was the same in runs I and J; only comparator_offset's
+  step changed (0.2 to 0.1 ns), and with it the comparator offset the model is given (vos_cmp).
+  Run by hand with run J's fast/125 C parameters (the model bench, 4 seeds, outside CI): as run
+  78.15 dB; vos_cmp 0 78.43 dB; vos_cmp 40 mV 78.31 dB (not monotonic: the offset moves the idle
+  tones); no noise 78.32 dB; transfer window +3 ns 78.15 dB. So the sndr row moves by about
+  +-0.3 dB with the comparator-offset term alone, against a 76 dB limit.
+- **Clean-clone CI run J (commit b36fbbf) did not finish:** the machine restarted about 82 min in,
+  while the spec's dc transistor runs were still going (every model point had given values: sndr
+  78.11 to 78.82 dB). CI was started again on the next commit (run K).
+- **Clean-clone CI run K (commit a8d3d6c) did not finish either:** the machine restarted about
+  25 min in (tests and layout had passed, the spec's signoff run had begun). CI was started again
+  on the next commit (run L), which changes only this file.
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
