@@ -620,6 +620,10 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
 - **Clean-clone CI run K (commit a8d3d6c) did not finish either:** the machine restarted about
   25 min in (tests and layout had passed, the spec's signoff run had begun). CI was started again
   on the next commit (run L), which changes only this file.
+- **Clean-clone CI run L (commit ce65046) left no result:** the machine restarted about 100 min
+  after it began, and its log and build folder were gone after the restart, so whether it had
+  finished is not known. CI was started again on the next commit (run M), which changes only this
+  file.
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
