@@ -624,6 +624,10 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   after it began, and its log and build folder were gone after the restart, so whether it had
   finished is not known. CI was started again on the next commit (run M), which changes only this
   file.
+- **Clean-clone CI run M (commit f6def2a) left no result either:** the machine restarted
+  about 13 min after it began and its log and clone were gone. CI was started again on the next
+  commit (run N), with its clone and log kept under the work tree's scratch folder (outside the
+  repository) so that a restart cannot take the result with it.
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
