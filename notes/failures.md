@@ -628,6 +628,11 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   about 13 min after it began and its log and clone were gone. CI was started again on the next
   commit (run N), with its clone and log kept under the work tree's scratch folder (outside the
   repository) so that a restart cannot take the result with it.
+- **Clean-clone CI run N (commit 28dbc83) left no result:** the machine restarted about 44 min in
+  (the signoff stage had begun); the clone under the scratch folder was kept but its untracked
+  build folder and the log outside it were not, so a restart keeps only what git holds. CI was
+  started again on the next commit (run O) at the start of a session, so that it has the session's
+  whole time to finish.
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
