@@ -633,6 +633,20 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   build folder and the log outside it were not, so a restart keeps only what git holds. CI was
   started again on the next commit (run O) at the start of a session, so that it has the session's
   whole time to finish.
+- **Clean-clone CI run O (commit fe09c52) was green but took 7152 s, 48 s inside the 120 min
+  limit** (SIGNOFF PASS for sdm and six blocks, OPEN for sc2 on its pending plate_load; the spec
+  stage 6243 s, the faults 808 s). Cause: the scheduling of b36fbbf (sdm with -j 20, every
+  configuration at one priority). With up to ~27 simulations on 8 cores, each whole-modulator
+  transient took 51 to 79 min (model part 9 to 17 min before it), against 23 to 30 min with eight
+  at once in run I: the cores were busy throughout (load 15 to 30), so the extra slots bought no
+  throughput and the sharing cost ~30% of CPU a run; the late transients still started 35 to 44
+  min in. Only the fault stage gained (six model points at once, 808 s against run H's 1624 s with
+  four faults at -j 8). Fix (design review R4, attempt 3 on scheduling): back to run I's
+  scheduling, sdm at signoff's default slots and the blocks' configurations at nice 10, whose spec
+  stage ended 79 min after CI's start; the bench limits of b36fbbf stay. Expected ~105 min with
+  the fault stage at two model points at a time (an estimate from runs H and I, not yet a run).
+  Tried once outside CI and not adopted: ngspice's KLU solver, ~15% faster on the dc bench but with
+  other trajectories (bit patterns).
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
