@@ -109,7 +109,7 @@ def dc_transfer(plt, folder, run):
     points.sort()
     vin, mean, model = (np.array(c) for c in zip(*points))
     plt.figure(figsize=(6.4, 3.6))
-    plt.plot(vin, 1e3 * (mean - vin), "o-", label="transistors (first integrator extracted)")
+    plt.plot(vin, 1e3 * (mean - vin), "o-", label="transistors (all eight blocks extracted)")
     plt.plot(vin, 1e3 * (model - vin), "s--", label="model, its block simulations")
     plt.axhline(0, color="k", lw=0.6)
     plt.xlabel("DC input (FS)")

@@ -24,7 +24,7 @@ from the designers' run.
 | R1: X1 swings past OTA1's range | a1 = b1 = 0.2 (not 0.25, see notes/failures.md), Cf1 = 5 C1 | `make model` (x1_peak_m2dbfs_v); `dc` prints x1_peak_v | ideal loop (model): X1 0.341 V, X2 0.339 V at -2 dBFS (limit 0.4). dc at tt, +0.25 FS (schematic): x1_peak_v 0.311 V (run A); over the 15 runs of run D 0.024 to 0.332 V |
 | R2: noise budget did not add up | C1 = 5 pF per side per path; quantization acceptance from the ideal loop | `make model` (sqnr_m6dbfs_db); `noise1` (.noise of the input branch in its sampling configuration, an estimate) | ideal loop (model): 79.6 dB at -6 dBFS, short of the 82 dB acceptance after three attempts (notes/failures.md; listed miss and pending row). noise1 (schematic, estimate): input branch's sampling noise alone gives 92.6 dB at tt and 90.9 dB at fast/125 C; scaled to the plan's ~12 kT/C1 for the whole modulator (x6 of what noise1 counts) that is ~84.8 dB at tt and ~83.1 dB at fast/125 C, against the 84 dB budget: marginal at fast, an estimate, not measured as a whole |
 | R3: mid-rail switches and the comparator off at slow/-40 C | transmission gates with 0.35 um NMOS halves at REFP, inputs, X1, VOCM; NMOS elsewhere; comparator pair at l = 0.5 um | `switches` at slow (-40 and 125 C) and fast; `comparator` at slow | switches (schematic): worst R_on at slow/-40 C: input/REFP TG 861 ohm, X1/VOCM TG 1.70 kohm, sc1 VG/VCM 500 ohm, REFN 391 ohm; tau_dac 3.40 ns (<= 4), tau_in 11.8 ns (<= 15) with the 1 kohm source; at fast/125 C 385 ohm, 406 ohm, 284 ohm. comparator at slow/-40 C: 1.00 ns decision for what the bench named 1 mV but applied as 0.5 mV (L8); 0.93 ns at 1 mV after the fix (<= 3 ns) |
-| R4: CI time unbudgeted | slimmer clkgen/dacdrv (287 to 94 transistors); whole-modulator runs start from a 50 ns supply ramp | the dc runs' times; CI's total | run D (the 15 dc decks of the sign-off by hand, eight at once, 2026-12-23, schematic): 35 to 43 min a run, ~29 min alone (scaled from a 3.1 us piece, an estimate), against the 4 min budget: missed, pending (notes/failures.md). CI's total (run E, `.ci/run` on a clean clone, 2026-12-23): 5521 s on 8 cores, the 15 dc runs 39 to 46 min each, against the 30 min aim. Set 1 (extracted first integrator, fingers joined): 39 to 47 min a run, eight at once; unjoined, 55 to 56 min. Run F (clean-clone CI, the dc bench now a command that writes the same deck): the 15 transistor runs 21 to 27 min each, eight at once, CI 3642 s; still over the 4 min budget and the 30 min aim (pending) |
+| R4: CI time unbudgeted | slimmer clkgen/dacdrv (287 to 94 transistors); whole-modulator runs start from a 50 ns supply ramp | the dc runs' times; CI's total | run D (the 15 dc decks of the sign-off by hand, eight at once, 2026-12-23, schematic): 35 to 43 min a run, ~29 min alone (scaled from a 3.1 us piece, an estimate), against the 4 min budget: missed, pending (notes/failures.md). CI's total (run E, `.ci/run` on a clean clone, 2026-12-23): 5521 s on 8 cores, the 15 dc runs 39 to 46 min each, against the 30 min aim. Set 1 (extracted first integrator, fingers joined): 39 to 47 min a run, eight at once; unjoined, 55 to 56 min. Run F (clean-clone CI, the dc bench now a command that writes the same deck): the 15 transistor runs 21 to 27 min each, eight at once, CI 3642 s; still over the 4 min budget and the 30 min aim (pending). With all eight blocks extracted (issue 12): run I (sdm at the default slots, blocks at nice 10) 25 to 34 min a run, eight at once; run O (sdm at -j 20, one priority) 51 to 79 min a run, CI 7152 s; run P (commit 784e3a7, sdm at the default slots, blocks at nice 10) 27 to 37 min a run but the faults' model points two at a time, CI stopped at the 120 min limit (7208 s, in the fault stage), so run O's scheduling is kept; the work, an estimated ~700 CPU-min, needs over 90 min of 8 cores however packed (pending) |
 | R5: good designs print negative figures | t_on floored at 0; settling error as a magnitude; the dc error as a magnitude | `startup` at slow with the 1 ms ramp; the `model` bench's mismatch_drop, max(0, nominal - worst) with each SNDR the mean of 4 seeds | startup (schematic, runs A and E): t_on_us = 0 at tt, slow and fast, for both the 1 us and 1 ms ramps (IBP1 7.5 uA at slow, 9.8 uA at tt, 13.4 uA at fast). mismatch_drop (model, CI run F): 0.0000 at slow/125 C and tt/-40 C, where the worst pattern read above the nominal (floored), 0.22 to 0.36 dB elsewhere |
 | R6: offset bench at the wrong common mode | equal bench resistors out-to-opposite-input and input-to-ground; CMFB clocked | `ota1_offset` prints vin_cm | ota1_offset at tt, 30 samples (schematic, runs A and E): vin_cm 0.289 to 0.315 V; 3 sigma bound -2.92 mV against +-6 mV |
 | R7: loop benches could not measure the CM loop nor find a DC point | CMFB and CMCTL are ports, joined in int1/int2; the loop benches break DM at the OTA inputs and CM at CMFB/CMCTL (double injection); 10 Mohm bench paths and a fitted vfix set DC | `loop1`, `loop2` at tt, slow, fast, each held phase | loop1 (schematic, `signoff sim` at each corner, 2026-12-23, current options; run E's worst figures are the same): DM PM 112.3 / 111.7 / 88.7 deg at tt / slow / fast, CM PM 92.5 / 92.5 / 91.1 deg; loop2: DM 92.4 / 100.5 / 87.7 deg, CM 99.9 / 104.4 / 98.5 deg. From run A (earlier options): crossovers 19.4 / 15.7 / 34.9 MHz (DM) and 6.0 / 5.7 / 5.6 MHz (CM) for loop1; output CM within 0.2 mV of VOCM, input CM 0.29 to 0.31 V. Both held phases give the same figures (the two paths are symmetric) |
@@ -61,7 +61,9 @@ FAIL for sdm: two dc runs stopped with M6's time step and the model fault was re
 both mended since; SIGNOFF PASS for ota1 and sc1); every figure of run G quoted here comes from
 benches and circuits that are unchanged since. Run H is the clean-clone `.ci/run` of the
 commit that carries this table (7efbba7, 2026-12-24 07:28, 5215 s; SIGNOFF PASS for sdm, ota1 and sc1; the four sdm faults and sc1's layout fault caught). ota1 and sc1 are
-extracted (fingers joined) in every run below unless it says schematic.
+extracted (fingers joined) in every run below unless it says schematic. Runs O and P are the clean-clone
+`.ci/run`s of commits fe09c52 and 784e3a7 (2026-12-25), all eight blocks drawn and extracted; they
+differ only in how CI shares the cores.
 
 | finding | fix | run | result |
 |---|---|---|---|
@@ -70,4 +72,4 @@ extracted (fingers joined) in every run below unless it says schematic.
 | M3: model terms assumed | model/blocks.py: slew from benches/slew.sp (each integrator's large step; its equation on the built coefficients), comparator offset from benches/comparator_offset.sp (16 fixed seeds, worst of mean +- 3 sigma), chopped OTA1's residual offset from ota1_offset with chop = 1 (4 seeds, times 2 at the input), the transfer window from timing, OTA gain against swing (ota_ac at 0 to 0.4 V), noise from noise_band; the model bench prints hd3_dbc | model at the six points (run G); dc's model_err_fs (run H); tests/test_model.py (known HD3, 1/f slope and level, offsets) | model (run G, six points): slew X1 8.7 to 18.7 V/us, X2 25 to 37 V/us; transfer window 239.6 to 245.9 ns; comparator offset -13.2 to -25.0 mV; OTA1's chopped residual 0.42 to 0.85 mV at the input; ota1's gain 64.5 dB balanced to 53.8 dB at 0.4 V (fast/125 C); HD3 at -6 dBFS -90.6 to -91.9 dBc; SNDR 78.30 to 78.93 dB. model_err_fs (run H): 0 to 0.00097 FS over the 15 runs (<= 0.01, met) |
 | M4: no row held full-scale conversion away from tt | project row convert_corners: dc.err_fs <= 0.02 FS at every corner and all five inputs (the dc bench's runs; no new run) | dc, 15 runs (run H) | all 15 ran through (transistor part 16 to 21 min each, eight at once); err_fs 0.00012 to 0.0025 FS, worst 0.0025436 at +0.5 FS at slow and fast (<= 0.02, met; under the issue's 0.01 reading); convert_tt worst 0.0024 FS, dc_quarter 0.0012 to 0.0015 FS |
 | M5: thermal noise and OTA1's gain short of budget | C1, Cd1, Cf1 1.8x (9, 4.5, 45 pF; unit 38.6 um), every sc1 switch 1.8x wider; OTA1's current 1.8x (~425 uA at tt), chopped, long current sources | noise1 at fast/125 C (schematic, estimate); ota_ac; settling and supply (run G) | thermal 85.65 dB at fast/125 C (input branch 90.8, DAC 93.5, OTA 88.4 dB) against 86 (81.6 before): missed after two attempts, pending. ota1 A0 at slow/125 C 65.0 dB balanced, 51.1 dB at 0.4 V: missed after three attempts, pending (the model carries it: HD3 above). Settling 0.0029% / 0.020% at slow -40 / 125 C (<= 0.1%, met); supply 0.530 mA (<= 0.6, met); noise_band's total 85.4 dB at fast/125 C (the review's >= 85 dB) |
-| M6: whole-modulator transients set CI's length | candidate time step (trtol 7 through power-up, then trtol 50 and a 10 ns maximum step) compared once outside CI, then run in CI | `signoff sim signoff/sdm.toml dc --corner tt --at vin=-0.5,0.25,0.5` in two copies (2026-12-24); run G; run H | outside CI: err_fs and model_err_fs within 0.00013 FS of the plain setting at the three points, 1.7x faster (~11 against ~19 min). In run G two of the 15 runs stopped (fast at -0.25 FS at 39.1 us, at 0 FS at 26.6 us: 'timestep too small'), so it was not adopted; benches/dc.sp is back on the plain setting. CI time: run G 2714 s, run H 5215 s (the spec check 3514 s, then the four faults 1624 s: fault_circuit_model reruns the model bench at six points, 67.2 to 68.2 dB) against the 30 min aim and the issue's 35 min (pending review_R4_run_time) |
+| M6: whole-modulator transients set CI's length | candidate time step (trtol 7 through power-up, then trtol 50 and a 10 ns maximum step) compared once outside CI, then run in CI | `signoff sim signoff/sdm.toml dc --corner tt --at vin=-0.5,0.25,0.5` in two copies (2026-12-24); run G; run H | outside CI: err_fs and model_err_fs within 0.00013 FS of the plain setting at the three points, 1.7x faster (~11 against ~19 min). In run G two of the 15 runs stopped (fast at -0.25 FS at 39.1 us, at 0 FS at 26.6 us: 'timestep too small'), so it was not adopted; benches/dc.sp is back on the plain setting. CI time: run G 2714 s, run H 5215 s (the spec check 3514 s, then the four faults 1624 s: fault_circuit_model reruns the model bench at six points, 67.2 to 68.2 dB) against the 30 min aim and the issue's 35 min (pending review_R4_run_time). With all eight blocks extracted: run O 7152 s (spec 6243 s, faults 808 s), run P stopped at the 120 min limit in its fault stage (README, run times) |

@@ -644,9 +644,33 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   four faults at -j 8). Fix (design review R4, attempt 3 on scheduling): back to run I's
   scheduling, sdm at signoff's default slots and the blocks' configurations at nice 10, whose spec
   stage ended 79 min after CI's start; the bench limits of b36fbbf stay. Expected ~105 min with
-  the fault stage at two model points at a time (an estimate from runs H and I, not yet a run).
+  the fault stage at two model points at a time (an estimate from runs H and I); run P, next
+  entry, did not bear it out.
   Tried once outside CI and not adopted: ngspice's KLU solver, ~15% faster on the dc bench but with
   other trajectories (bit patterns).
+- **Clean-clone CI run P (commit 784e3a7, run I's scheduling) went over the 120 min limit.** Each
+  transient took 27 to 37 min (model part 2 to 5 min before it) and the spec stage passed in 5659 s
+  against run O's 6243 s, with the same table byte for byte; but with 8 slots the last transients
+  started 66 min in, and the fault stage ran fault_circuit_model's six model points two at a time
+  (~9 min a round), and CI was stopped at the 120 min limit (7208 s, in the fault stage's second round of model points; every block configuration had signed off as in run O). Run I's "79 min" had been no like-for-like figure: one of its model
+  points stopped early, freeing its slots. Fix: run O's scheduling back (7152 s, the last green
+  run). Analysis (R4, an estimate): 15 transistor runs of 27 to 37 min at about one core, their model parts
+  ~3 min each, the model bench's six points and the fault's six (~10 min each), the blocks' seven
+  configurations and the rest come to ~700 CPU-min, over 90 min of the 8 cores however packed; the
+  two stages want different widths (the spec stage one slot a core, the fault stage six), and
+  signoff takes one -j for both. A CI well inside the limit needs fewer CPU-minutes a transient
+  (design review M6's step, tried, stopped runs) or a machine with more cores; open in
+  signoff/pending.
+- **ota1.toml's offset row moved.** Run O read -2.37 to 2.25 mV (30 seeds, mean
+  +- 3 sigma, extracted ota1 alone) against -1.72 to 1.56 mV in run H, with ota1's drawing (GDS
+  XOR-identical), its extraction and benches/ota1_offset.sp unchanged since; the whole modulator's
+  ota1_offset row read -1.55 to 1.83 mV in both runs I and O. Cause: the sampled deck (seed =
+  sample number) also carries the bias schematic, whose reference resistor became twenty rsil
+  segments in commit 12ef699; ngspice draws each instance's mismatch from one stream in netlist
+  order, so more instances ahead of ota1 change the draws its devices get. Checked by hand on run
+  O's 30 decks (2026-12-25) with the bias subcircuit as before 12ef699 (two 350 um halves, Iref
+  within 0.3%): -1.722 to 1.561 mV, run H's figures; sample 1 alone 0.324 mV as built, -0.092 mV
+  with the old bias. Within the +-6 mV row either way.
 
 ### The comparator drawn (layout/comparator.py, signoff/comparator.toml)
 
