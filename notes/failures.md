@@ -637,7 +637,7 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   limit** (SIGNOFF PASS for sdm and six blocks, OPEN for sc2 on its pending plate_load; the spec
   stage 6243 s, the faults 808 s). Cause: the scheduling of b36fbbf (sdm with -j 20, every
   configuration at one priority). With up to ~27 simulations on 8 cores, each whole-modulator
-  transient took 51 to 79 min (model part 9 to 17 min before it), against 23 to 30 min with eight
+  transient took 52 to 80 min (model part 9 to 17 min before it), against 23 to 30 min with eight
   at once in run I: the cores were busy throughout (load 15 to 30), so the extra slots bought no
   throughput and the sharing cost ~30% of CPU a run; the late transients still started 35 to 44
   min in. Only the fault stage gained (six model points at once, 808 s against run H's 1624 s with
@@ -652,10 +652,11 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   transient took 27 to 37 min (model part 2 to 5 min before it) and the spec stage passed in 5659 s
   against run O's 6243 s, with the same table byte for byte; but with 8 slots the last transients
   started 66 min in, and the fault stage ran fault_circuit_model's six model points two at a time
-  (~9 min a round), and CI was stopped at the 120 min limit (7208 s, in the fault stage's second round of model points; every block configuration had signed off as in run O). Run I's "79 min" had been no like-for-like figure: one of its model
-  points stopped early, freeing its slots. Fix: run O's scheduling back (7152 s, the last green
-  run). Analysis (R4, an estimate): 15 transistor runs of 27 to 37 min at about one core, their model parts
-  ~3 min each, the model bench's six points and the fault's six (~10 min each), the blocks' seven
+  (~9 min a round), and CI was stopped at the 120 min limit (7208 s, in the fault stage's second
+  round of model points; every block configuration had signed off as in run O). Run I's "79 min"
+  had been no like-for-like figure: one of its model points stopped early, freeing its slots. Fix:
+  run O's scheduling back (7152 s, the last green run). Analysis (R4, an estimate): 15 transistor
+  runs of 27 to 37 min at about one core, their model parts ~3 min each, the model bench's six points and the fault's six (~10 min each), the blocks' seven
   configurations and the rest come to ~700 CPU-min, over 90 min of the 8 cores however packed; the
   two stages want different widths (the spec stage one slot a core, the fault stage six), and
   signoff takes one -j for both. A CI well inside the limit needs fewer CPU-minutes a transient
