@@ -22,9 +22,9 @@ extracted layout.
 | VDDA | supply | analog supply, 1.2 V (1.14 to 1.26 V) |
 | VDDD | supply | digital supply (clock generator, switch drivers, flip-flop), equal to VDDA |
 | VSS | ground | the one ground |
-| INP, INN | input | differential input, 0.3 V common mode, full scale +-0.5 V differential |
-| REFP, REFN | input | references, 0.55 V and 0.05 V (Vref = 0.5 V differential); ~1 pC a phase each |
-| VCM | input | 0.3 V, the inputs' and summing nodes' common mode |
+| INP, INN | input | differential input, 0.3 V common mode, full scale +-0.5 V differential; driven through 1 kohm a side in every whole-modulator and integrator bench: each input samples 9 pF a side every phase, so a higher source impedance lowers the gain and needs a driver |
+| REFP, REFN | input | references, 0.55 V and 0.05 V (Vref = 0.5 V differential); ~1 pC a phase each; through 100 ohm in every whole-modulator and integrator bench |
+| VCM | input | 0.3 V, the inputs' and summing nodes' common mode; through 100 ohm in every whole-modulator and integrator bench |
 | CLK | input | 2 MHz clock; phase 1 while high, phase 2 while low |
 | RST_N | input | active-low reset of the decision flip-flop |
 | DOUT | output | the decision (1 = +1), through a kit buffer; changes just after DCLK rises |
