@@ -662,6 +662,14 @@ Each entry: what failed, its cause, the fix or the attempt, and the run that sho
   signoff takes one -j for both. A CI well inside the limit needs fewer CPU-minutes a transient
   (design review M6's step, tried, stopped runs) or a machine with more cores; open in
   signoff/pending.
+- **Clean-clone CI run Q (commit 9105d2d, a datasheet change alone; run O's scheduling) went over
+  the 120 min limit.** Every circuit, bench, model and CI command as in run O. The spec stage passed
+  (22 of 22 rows, 6654 s against run O's 6243 s, the table the same as run O's row for row) and the
+  block configurations ended as in run O (six SIGNOFF PASS, sc2 OPEN on its pending plate_load);
+  each dc run took 59 to 85 min from its deck to its log (model part included; run O 52 to 80).
+  The run was stopped by its own 7300 s time-out in the fault stage, past the 120 min limit. Cause:
+  the same as run O's 48 s margin, design review R4's ~700 CPU-min on 8 cores; no fix in this
+  change (open in signoff/pending).
 - **ota1.toml's offset row moved.** Run O read -2.37 to 2.25 mV (30 seeds, mean
   +- 3 sigma, extracted ota1 alone) against -1.72 to 1.56 mV in run H, with ota1's drawing (GDS
   XOR-identical), its extraction and benches/ota1_offset.sp unchanged since; the whole modulator's
